@@ -1,0 +1,93 @@
+"""Oxide and junction stress of every MOS in a run, from its expanded listing and raw file."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .records import RecordError
+
+# The channel counts as inverted, so gate-to-body is exempt, past this overdrive
+INVERSION_V = 0.5
+
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+MOS_MODEL = re.compile(r"_(lv|hv)_(n|p)mos", re.I)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    polarity: str  # n or p
+
+
+def devices(listing_path):
+    """The MOS instances of an expanded listing (`listing e`)."""
+    path = Path(listing_path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = LISTING_LINE.match(line)
+        if match and (kind := MOS_MODEL.search(match[6])):
+            found.append(Device(match[1].lower(), *(node.lower() for node in match.group(2, 3, 4, 5)), kind[2].lower()))
+    if not found:
+        raise RecordError(f"{path}: no MOS device in the listing")
+    return found
+
+
+def terminal_nodes(found):
+    return sorted({node for device in found for node in (device.drain, device.gate, device.source, device.body)} - {"0", "gnd"})
+
+
+def write_script(found, raw_name):
+    """An ngspice script that writes the terminal voltages of every device, and nothing else, after the run.
+
+    ngspice ignores `save` in a sourced script, so the deck runs with everything saved and
+    this script's `write` picks the terminals out.
+    """
+    return "*ng_script\nwrite " + raw_name + "".join(f" v({node})" for node in terminal_nodes(found)) + "\n"
+
+
+def _voltage(waves, node, device):
+    if node in ("0", "gnd"):
+        return 0.0
+    try:
+        return waves[f"v({node})"]
+    except KeyError:
+        raise RecordError(f"{device.name}: node {node} has no voltage in the run") from None
+
+
+def stress(found, waves, vdd):
+    """Worst excess over vdd of |VGS|, |VGD|, |VDS| (and |VGB| outside inversion), and worst forward junction bias.
+
+    Returns (excess_v, excess_where, forward_v, forward_where).
+    """
+    time = waves.get("time")
+    if time is None or not len(time):
+        raise RecordError("the run has no time axis")
+    excess, forward = (-np.inf, ""), (-np.inf, "")
+    for device in found:
+        drain, gate, source, body = (_voltage(waves, node, device) for node in (device.drain, device.gate, device.source, device.body))
+        sign = 1 if device.polarity == "n" else -1
+        overdrive = gate - np.minimum(drain, source) if sign > 0 else np.maximum(drain, source) - gate
+        across = {"vgs": np.abs(gate - source), "vgd": np.abs(gate - drain), "vds": np.abs(drain - source),
+                  "vgb": np.where(overdrive > INVERSION_V, 0.0, np.abs(gate - body))}
+        junctions = {"bs": sign * (body - source), "bd": sign * (body - drain)}
+        if device.polarity == "p":
+            junctions["well"] = -body + np.zeros_like(time)
+        for label, values in across.items():
+            values = np.broadcast_to(values, time.shape)
+            index = int(np.argmax(values))
+            if values[index] - vdd > excess[0]:
+                excess = (float(values[index] - vdd), f"{device.name} {label} at {time[index] * 1e9:.2f} ns")
+        for label, values in junctions.items():
+            values = np.broadcast_to(values, time.shape)
+            index = int(np.argmax(values))
+            if values[index] > forward[0]:
+                forward = (float(values[index]), f"{device.name} {label} at {time[index] * 1e9:.2f} ns")
+    return excess[0], excess[1], forward[0], forward[1]
