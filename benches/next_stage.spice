@@ -1,6 +1,8 @@
-* Next-stage input network at half scale. It tracks the residue while p2 is high,
-* samples it on the fall of p2e, and is reset to vcm while p2 is low.
-.subckt next_stage inp inn p2 p2e vrefn vcm tpp snp tpn snn vdd vss
+* Next-stage input network at half scale. It tracks the residue while p2 is high
+* and samples it on the fall of p2e. Its plates then float until the next p2, so
+* the held charge can be read at any time in p1. A reset of the top plates would
+* move the floating bottom plates through their parasitic and spoil the reading.
+.subckt next_stage inp inn p2 p2e vrefn tpp snp tpn snn vdd vss
 
 * LOCAL COMPLEMENT
 xinv_n p2b p2 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -9,8 +11,6 @@ xinv_p p2b p2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * P SIDE
 xtrack_pn inp p2 tpp vss sg13_lv_nmos w=6u l=0.13u ng=2     $ half the sampling network of this stage
 xtrack_pp inp p2b tpp vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xreset_pn vcm p2b tpp vss sg13_lv_nmos w=1u l=0.13u
-xreset_pp vcm p2 tpp vdd sg13_lv_pmos w=2u l=0.13u
 xcap_p1 snp tpp cap_cmim w=9.08u l=9.08u
 xcap_p2 snp tpp cap_cmim w=9.08u l=9.08u
 xbottom_p snp p2e vrefn vss sg13_lv_nmos w=4u l=0.13u
@@ -20,8 +20,6 @@ xwire_sp snp vss cparasitic c=10f
 * N SIDE
 xtrack_nn inn p2 tpn vss sg13_lv_nmos w=6u l=0.13u ng=2
 xtrack_np inn p2b tpn vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xreset_nn vcm p2b tpn vss sg13_lv_nmos w=1u l=0.13u
-xreset_np vcm p2 tpn vdd sg13_lv_pmos w=2u l=0.13u
 xcap_n1 snn tpn cap_cmim w=9.08u l=9.08u
 xcap_n2 snn tpn cap_cmim w=9.08u l=9.08u
 xbottom_n snn p2e vrefn vss sg13_lv_nmos w=4u l=0.13u

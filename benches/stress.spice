@@ -25,9 +25,9 @@ bclk clk_src 0 v = v(vdd) * v(clk_unit)
 rclk clk_src clk 50
 
 xdut vinp vinn vrefp vrefn vcm ibias clk voutp voutn dh dl p2 p2e vdd 0 stage
-xload voutp voutn p2 p2e vrefn vcm tpp snp tpn snn vdd 0 next_stage
+xload voutp voutn p2 p2e vrefn tpp snp tpn snn vdd 0 next_stage
 
-.tran 20p 1600n uic
+.tran 0.2n 1600n uic
 
 .control
 run

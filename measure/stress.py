@@ -8,8 +8,10 @@ import numpy as np
 
 from .records import RecordError
 
-# The channel counts as inverted, so gate-to-body is exempt, past this overdrive
-INVERSION_V = 0.5
+# Gate-to-body is exempt once the gate is this far past the nearer channel end. Below it the
+# surface is depleted or accumulated and the whole gate-to-body voltage is counted, which
+# overstates the oxide field in depletion.
+INVERSION_V = 0.3
 
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 MOS_MODEL = re.compile(r"_(lv|hv)_(n|p)mos", re.I)

@@ -14,10 +14,11 @@ WARM_UP = 6
 
 
 def levels():
-    """Spread over the range, then 5 mV and 20 mV either side of each threshold."""
+    """Spread over the range, then 20, 5, 1 and 0.1 mV either side of each threshold."""
     spread = [-FULL_SCALE + 2 * FULL_SCALE * index / (SPREAD - 1) for index in range(SPREAD)]
-    near = [sign * THRESHOLD + offset for sign in (1, -1) for offset in (-0.020, -0.005, 0.005, 0.020)]
-    return [round(level, 6) for level in spread + near]
+    offsets = (-0.020, -0.005, -0.001, -0.0001, 0.0001, 0.001, 0.005, 0.020)
+    near = [sign * THRESHOLD + offset for sign in (1, -1) for offset in offsets]
+    return [round(level, 7) for level in spread + near]
 
 
 def pwl(values, polarity):
@@ -26,7 +27,7 @@ def pwl(values, polarity):
         start = (WARM_UP + index) * PERIOD_NS
         volts = COMMON_MODE + polarity * level / 2
         points += [(start, points[-1][1]), (start + EDGE_NS, volts)]
-    return " ".join(f"{time:g}n {volts:.6f}" for time, volts in points)
+    return " ".join(f"{time:g}n {volts:.7f}" for time, volts in points)
 
 
 def main():

@@ -1,0 +1,87 @@
+amendedsamplestage sampling-switch and precharge-gate resistance against node voltage
+.include ../cells/sampler.spice
+.include ../cells/bootstrap.spice
+.include ../cells/clockgen.spice
+
+* SUPPLY AND REFERENCES THROUGH 20 OHM
+vsupply vdd 0 {vdd}
+vrefn_src refn_src 0 0.35
+rrefn refn_src vrefn 20
+
+* CLOCK THROUGH 50 OHM
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+rclk clk_src clk 50
+
+* INPUT LEVELS THROUGH 25 OHM
+* Three settling conversions at 0.6 V, then 0.35, 0.6 and 0.85 V on vinp.
+vinp_src srcp 0 pwl(0 0.6 134n 0.6 135n 0.35 184n 0.35 185n 0.6 234n 0.6 235n 0.85)
+vinn_src srcn 0 0.6
+rinp srcp vinp 25
+rinn srcn vinn 25
+
+xclock clk p1 p1b p1e p1eb pre preb p1d p1db p2 p2b p2e p2eb pc pcb vdd 0 clockgen
+xsamp vinp vinn vrefn p1 p1b p1e p1eb pre preb p1d p1db
++ s1p s2p fp xp uap ubp chp clp s1n s2n fn xn uan ubn chn cln vdd 0 sampler
+
+* SAMPLING SWITCH REPLICA
+* The five switches of one half in parallel, as drawn in the sampler, with the
+* gate held at the settled boosted VGS found in the transient.
+* The node ramps from 0.35 V to 0.85 V over 100 ns in the second run.
+vnode node 0 pwl(0 0.35 100n 0.85)
+vprobe_s node_s node 1m
+vboost gate node 1.0
+xrs1 node_s gate node 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xrs2 node_s gate node 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xrsf node_s gate node 0 sg13_lv_nmos w=16u l=0.13u ng=8
+xrsa node_s gate node 0 sg13_lv_nmos w=3.84u l=0.13u ng=2
+xrsb node_s gate node 0 sg13_lv_nmos w=6.4u l=0.13u ng=4
+
+* PRECHARGE GATE REPLICA
+* As in the bootstrap during pre: the NMOS pair with gates at vdd and the PMOS
+* with its gate at vss and its n-well on p, which sits at vdd then.
+vprobe_t node_t node 1m
+xrtn node pre_on mid 0 sg13_lv_nmos w=4u l=0.35u ng=1
+xrtp mid pre_on node_t 0 sg13_lv_nmos w=4u l=0.35u ng=1
+xrtd mid 0 mid 0 sg13_lv_nmos w=1.65u l=0.35u ng=1
+xrpp node 0 node_t well sg13_lv_pmos w=10u l=0.13u ng=2
+vpre pre_on 0 {vdd}
+vwell well 0 {vdd}
+
+.save v(vinp) v(xsamp.vgp) i(vprobe_s) i(vprobe_t)
+.tran 20p 275n uic
+
+.control
+run
+let vgs_p = v(xsamp.vgp) - v(vinp)
+meas tran vgs_low find vgs_p at=174.9n
+meas tran vgs_mid find vgs_p at=224.9n
+meas tran vgs_high find vgs_p at=274.9n
+
+* the lowest settled VGS of the three levels sets the replica gate
+let vgs_settled = vgs_low
+if vgs_mid < vgs_settled
+  let vgs_settled = vgs_mid
+end
+if vgs_high < vgs_settled
+  let vgs_settled = vgs_high
+end
+set vgs_settled_text = "$&vgs_settled"
+alter vboost dc = $vgs_settled_text
+
+* A second run from zero sweeps the replicas slowly; a dc sweep would need the
+* operating point of the whole bench, which does not converge at ss_cold.
+tran 200p 100n uic
+let ron_s = 1m / abs(i(vprobe_s))
+let ron_pre = 1m / abs(i(vprobe_t))
+meas tran ron_s_mid find ron_s at=50n
+let ron_s_mid_ohm = ron_s_mid
+meas tran ron_s_max max ron_s from=2n to=100n
+meas tran ron_pre_max max ron_pre from=2n to=100n
+let ron_s_max_ohm = ron_s_max
+let ron_pre_max_ohm = ron_pre_max
+echo "vgs_settled_v = $vgs_settled_text"
+echo "ron_s_mid_ohm = $&ron_s_mid_ohm"
+echo "ron_s_max_ohm = $&ron_s_max_ohm"
+echo "ron_pre_max_ohm = $&ron_pre_max_ohm"
+.endc
+.end

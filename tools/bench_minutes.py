@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Wall-clock minutes of each bench run of the last `signoff run`, from its run folders."""
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def minutes(folder):
+    start, end = folder / "run.log.cmd", folder / "run.log"
+    if not (start.is_file() and end.is_file()):
+        return None
+    finished = max([end.stat().st_mtime] + [path.stat().st_mtime for path in folder.glob("post.log")])
+    return (finished - start.stat().st_mtime) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default="build/signoff/stage/spec")
+    arguments = parser.parse_args()
+    table = defaultdict(dict)
+    for folder in sorted(Path(arguments.runs).glob("*/*")):
+        if folder.is_dir() and (value := minutes(folder)) is not None:
+            corner = folder.name.split("_sample_")[0]
+            table[folder.parent.name].setdefault(corner, []).append(value)
+    if not table:
+        print(f"no bench runs under {arguments.runs}", file=sys.stderr)
+        return 1
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+    print("| Bench | " + " | ".join(corners) + " | minutes in all |")
+    print("|---|" + "---|" * (len(corners) + 1))
+    for bench, runs in sorted(table.items()):
+        cells = []
+        for corner in corners:
+            values = runs.get(corner, [])
+            cells.append("" if not values else f"{values[0]:.1f}" if len(values) == 1 else f"{len(values)} x {max(values):.1f}")
+        total = sum(sum(values) for values in runs.values())
+        print(f"| {bench} | " + " | ".join(cells) + f" | {total:.0f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# Design notes
+
+Each entry is a design failure met while building the stage: what failed, the cause, and the fix. Figures are from schematic simulation unless an entry says otherwise.
+
+## OTA
+
+- **CMFB on the first-stage loads gave positive feedback.** Two inverting stages and a passive capacitive sense closed the common-mode loop with the wrong sign. The CMFB now steers current into the folding nodes through a PMOS pair.
+- **Gain of a plain first stage with an NMOS second stage was about 72 dB at tt.** The kit's NMOS reaches a gm/gds of only 12 to 20 near a VDS of 0.2 V. We moved to a folded-cascode first stage and a PMOS common-source second stage, about 82 dB at tt.
+- **The loop bench latched with the outputs at a rail.** A 1 Tohm path across each Cf closed a positive common-mode loop through the input pair. The summing-node DC paths now follow only the differential output around vrefn.
+- **Summing and CMFB nodes sat 16 to 400 mV off in the loop bench's operating point.** Gate leakage flows through 1 Tohm paths. The paths are 100 Mohm, still open at crossover.
+- **CMFB saturated and the first stage collapsed at ss_cold.** Mirror ratios drifted by 5 to 10 percent as the tail lost headroom. The sink bias now comes from a one-fifth replica of one input half.
+- **The replica still missed by 10 uA.** The kit's NMOS threshold moves with finger width and with VDS. Replica devices use the main devices' finger width and L = 1 um, and so do the cascodes.
+- **Common-mode phase margin was 60 degrees, with a doublet near 30 MHz.** Bias lines shared by both halves picked up common-mode swing through drain overlap. Each bias line (vbp, vbn, vcn, vcp) has 1 pF of decoupling.
+- **The switched output common mode sat 15 mV high.** Channel charge of the p1 switches on the CMFB side lands on the sense node. Dummy switches on p1b cancel it, and Mb is 5 percent wider than half of Ma.
+- **The DC gain sweep hung at ss_cold.** The step bench started in a phase with every switch open, so the summing nodes floated. The run now starts in p1.
+- **Phase margin fell to 60 degrees at ss_cold after Cc was cut for GBW.** The nulling resistor was too small. Rz is 4.5 kohm, which puts the zero just above crossover.
+
+## Bootstrap and sampler
+
+- **vg stopped 80 mV short of vin after pre at 0.35 V.** The precharge NMOS's channel charge pulled vg down when pre fell. The NMOS is smaller and has a half-size dummy, driven by a local inverter so that it turns on just after the NMOS turns off whatever the skew of preb.
+- **vdd leaked into vg during pre.** A pull-up on the lower node of the vdd-gated NMOS made that device conduct from vdd into vg. The node now floats.
+- **The precharge devices were overstressed.** Driving the PMOS gate c low while p sat above vdd put more than the supply across the devices between p and c. The boost capacitor's bottom plate q is now held at vss until p1d, with its own switch from vin, so p stays at vdd while the precharge gate works.
+- **VGS varied by 48 mV over the input range.** c lagged vg at p1d, so the precharge PMOS drained the boost capacitor. The pull-up of c is stronger, and k is pulled to q directly by p1d.
+- **A latch reset drained p.** A slow flip of the floating latch fought a reset PMOS. vdd-gated NMOS pairs now set and reset the latch.
+- **The latch stuck on while p1 was low.** It shorted vin through q to vss. The reset on the on node now beats its pull-up.
+- **q was dragged below vss.** The latch kicks moved the whole floating node. The kick capacitors are matched and q has 100 fF to vss.
+- **VGS rose with vin.** Gate overlap to the plates and the precharge NMOS's floating node added charge that grows with vin. The kick capacitor on the on node draws a charge proportional to vin from p, which cancels most of it.
+- **About 7 mV of VGS depends on the previous sample.** The plate level of the last conversion sets the overlap charge. This is physical, so the vgs bench holds the plates as the stage does.
+- **The sampler benches failed their operating point at ss_cold.** The floating bootstrap nodes and the clock generator have no DC solution that Newton finds. The benches start from zero (uic) with settling conversions, and ron sweeps its replicas in a second transient because .dc needs that operating point.
+
+## Clock generator, sub-ADC and MDAC switches
+
+- **The clock generator's operating point failed at ss_cold.** Newton diverged to NaN around the cross-coupled non-overlap loop. The generator is now open loop: each phase is the AND or NOR of ck and a delayed copy of ck, so the gap is the chain delay less the edge tails.
+- **A comparator resolved the wrong way with 5 mV of input.** Kickback when pc rose moved the shared plates through 2 to 3 kohm threshold switches, and the low comparator's kick crossed to the high comparator's inputs within the 150 ps integration window. The threshold switches are 8 um wide (about 600 ohm at ss_cold), and a weaker tail (1 um by 0.3 um) lengthens the integration.
+- **The first conversion of a run was wrong.** The bootstraps need one cycle to charge their capacitors. Benches run a warm-up conversion before the first one that counts.
+- **Switches near mid-supply are weak at ss_cold.** Per micron of width, an NMOS passing vrefn has 4.7 kohm, a PMOS passing vrefp 4.8 kohm, and a transmission gate near 0.6 V about 22 kohm. The reference switches are 10 um, the flip switches are gates of 16 um NMOS (L 0.5 um) and 16 um PMOS, and the output reset gates are 6 um.
+- **Newton ran into NaN in the operating point of sampler and sub-ADC together.** Floating comparator inputs have no DC path while p1e is low. Every bench runs with rshunt of 1 Tohm, which leaks about 0.6 pA at the comparator inputs.
+
+## Whole stage
+
+- **The stage's operating point failed.** The same floating nodes, now all together. The stage benches ramp the supply over 50 ns from zero (uic).
+- **The first stage run read a 5.3 percent gain error.** The residue was read on the next-stage load after its top plates had been reset to vcm. Each bottom plate floats with about 14 fF of parasitic against 250 fF, so the reset moved the held difference by 5.3 percent of the residue. The load's plates now float until the next p2, as a real next stage's would until its own amplify phase. With the gain error fitted out, the first run left 0.18 mV.
+- **The stage bench took over 35 minutes of CPU.** A 20 ps print step caps ngspice's internal step at 20 ps. The step is 0.5 ns, and the local truncation error sets the step on the edges. The run takes 16 minutes at tt.
+- **The second stage run read a gain of 1.0074 on both the input and the reference terms.** Once p2 fell, the next-stage load's own track switches injected a charge that depends on the output level onto its floating top plates, and the bottom plates' parasitic turned part of it into a change of the plate difference. The next stage never sees this, because its held charge is fixed at the fall of p2e. The residue is now read halfway between the falls of p2e and p2, while the load still follows the output.
