@@ -62,20 +62,22 @@ def test_values_are_read_in_order(tmp_path):
     assert read_values(path, COUNT) == pytest.approx(tone(), abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["held_garbled.txt", "held_nan.txt", "held_empty.txt", "held_blank_line.txt", "no_such_file.txt"])
-def test_garbled_values_fail(name):
-    with pytest.raises(RecordError):
+@pytest.mark.parametrize("name, says", [("held_garbled.txt", "not a number"), ("held_nan.txt", "not finite"),
+                                         ("held_empty.txt", "no values"), ("held_blank_line.txt", "empty line"),
+                                         ("no_such_file.txt", "no such file")])
+def test_garbled_values_fail(name, says):
+    with pytest.raises(RecordError, match=says):
         read_values(CASES / name)
 
 
 def test_a_short_record_fails():
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="3 values where 128"):
         read_values(CASES / "held_short.txt", COUNT)
 
 
-@pytest.mark.parametrize("name", ["conversions_bad_header.txt", "conversions_cut.txt"])
-def test_garbled_tables_fail(name):
-    with pytest.raises(RecordError):
+@pytest.mark.parametrize("name, says", [("conversions_bad_header.txt", "header"), ("conversions_cut.txt", "2 fields where 4")])
+def test_garbled_tables_fail(name, says):
+    with pytest.raises(RecordError, match=says):
         read_table(CASES / name, stage_post.COLUMNS)
 
 
@@ -101,14 +103,15 @@ def test_binary_raw_is_read(tmp_path):
     assert waves["v(a)"] == pytest.approx([0.1, 0.4])
 
 
-@pytest.mark.parametrize("name", ["raw_cut_ascii.raw", "raw_bad_count.raw", "raw_no_values.raw", "no_such_file.raw"])
-def test_garbled_ascii_raw_fails(name):
-    with pytest.raises(RecordError):
+@pytest.mark.parametrize("name, says", [("raw_cut_ascii.raw", "end or break"), ("raw_bad_count.raw", "variable list"),
+                                         ("raw_no_values.raw", "no Binary: or Values:"), ("no_such_file.raw", "no such file")])
+def test_garbled_ascii_raw_fails(name, says):
+    with pytest.raises(RecordError, match=says):
         read_raw(CASES / name)
 
 
 def test_truncated_binary_raw_fails(tmp_path):
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="bytes of data"):
         read_raw(binary_raw(tmp_path / "cut.raw", ["time", "v(a)"], [(0, 0.1), (1e-9, 0.4)], cut=3))
 
 
@@ -217,12 +220,12 @@ def test_stress_fails_on_a_device_without_voltages():
     found = devices(CASES / "listing_pair.txt")
     waves = stress_waves(1.2)
     del waves["v(y)"]
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="node y has no voltage"):
         stress(found, waves, 1.2)
 
 
 def test_stress_fails_on_a_listing_without_devices():
-    with pytest.raises(RecordError):
+    with pytest.raises(RecordError, match="no MOS device"):
         devices(CASES / "raw_good_ascii.raw")
 
 
