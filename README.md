@@ -24,7 +24,7 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-All figures are from schematic simulation with the kit's models and estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). None is from an extracted layout yet. "Full run" is `signoff run signoff/stage.toml` on the committed benches. "Sim" is `signoff sim signoff/stage.toml BENCH --corner C` on the same benches.
+All figures are from schematic simulation with the kit's models and estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). None is from an extracted layout yet. "Full run" is `signoff run signoff/stage.toml` on the committed benches, as .ci/run ran it in a clean clone (SIGNOFF OPEN, every miss on the list of open items). "Sim" is `signoff sim signoff/stage.toml BENCH --corner C` on the same benches.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from schematic simulation with the kit's models and estimated wi
 | Switch VGS variation over the input range | at most 20 mV (stretch 10 mV), every corner | 10.9 (tt), 16.9 (ss_cold), 27.6 (ss_hot, open), 4.6 mV (ff_cold) | vgs bench, full run |
 | Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.40 (tt), 1.06 (ss_cold, open), 0.30 (ss_hot), 0.59 mV (ff_cold) | stage bench, sim |
 | Staircase conversions missing the ideal code by more than 1 LSB | 0, every corner | 0 of 48 at every corner | stage bench, sim |
-| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | 22.0 and 26.6 mV (tt), 14.3 and 18.0 (ss_cold), 13.2 and 22.0 (ss_hot), 23.8 and 30.5 mV (ff_cold, 19 samples; one run stops, open) | subadc bench, full run; |mean| + 3 sigma from the run logs |
+| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | 22.0 and 26.6 mV (tt), 14.3 and 18.0 (ss_cold), 13.2 and 22.0 (ss_hot), 23.8 and 30.5 mV (ff_cold, 19 samples; one run stops, open) | subadc bench, full run; the absolute mean plus 3 sigma, from the run logs |
 | Differential and common-mode phase margin | at least 55 degrees, every corner | 70.8 to 76.1 and 71.7 to 77.9 degrees | ota_loop bench, full run |
 | OTA bias and CMFB start-up | at most 2000 ns, every corner | 48 to 148 ns | startup bench, full run |
 | Power | at most 1.4 mW at tt | 0.69 mW (0.83 mW at ff_cold) | stage bench, full run and sim |
@@ -54,7 +54,7 @@ The project adds rows of its own for the budgets and orderings that these rest o
 | OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.9 dB | ota_step bench, sim |
 | Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 44.5 ohm (open) | ron bench, sim |
 
-The OTA is a folded-cascode first stage with a PMOS input pair, a PMOS common-source second stage and Miller compensation with a nulling resistor (cells/ota.spice). It draws 537 uA at tt with its bias. The clock generator uses 41 uW at tt.
+The OTA is a folded-cascode first stage with a PMOS input pair, a PMOS common-source second stage and Miller compensation with a nulling resistor (cells/ota.spice). It draws 537 uA at tt with its bias (ota_loop bench, sim).
 
 ## Ports
 
@@ -92,18 +92,18 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 
 | Bench | Prints | Minutes a run in the full run (tt, ss_cold, ss_hot, ff_cold) |
 |---|---|---|
-| stage | code_errors, residue_err_mv, power_mw, phase order | 17.6, 17.3, 16.6, 17.5 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0 | 26.3, 25.8, 25.1, 27.6 |
-| vgs | dvgs_mv, vg_track_err_mv, precharge_err_mv | 5.5, 5.4, 5.5, 5.7 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist | 8.6, 7.8, 7.8, 9.6 |
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | about 2 a sample (80 samples) |
+| stage | code_errors, residue_err_mv, power_mw, phase order | 14.8, 14.5, 14.3, 15.1 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0 | 20.2, 19.5, 19.1, 20.8 |
+| vgs | dvgs_mv, vg_track_err_mv, precharge_err_mv | 3.8, 3.8, 3.7, 4.3 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist | 6.6, 6.0, 6.1, 6.7 |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 1.4 to 2.0 a sample, 118 in all |
 | ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.1 each |
-| startup | settle_ns from a 1 us supply ramp | about 3 each |
-| ota_step | step_err_mv, gain_min_db | about 0.6 each |
-| ron | sampling-switch and precharge-gate resistance against node voltage | about 2 each |
-| ron_mdac | flip, reset and reference switch resistance (run by hand: no row uses it) | under 0.1 |
+| startup | settle_ns from a 1 us supply ramp | 3.2 to 3.7 |
+| ota_step | step_err_mv, gain_min_db | 0.4 to 0.5 |
+| ron | sampling-switch and precharge-gate resistance against node voltage (row at ss_hot only) | 1.7 |
+| ron_mdac | flip, reset and reference switch resistance (run by hand, since no row uses it) | under 0.1 |
 
-The full run took about 60 minutes on 8 cores, about 380 bench-minutes in all, which is over the plan's budget of 200 CPU-minutes (signoff/pending). tools/bench_minutes.py prints these minutes from a run's folders.
+The full run took 41 minutes on 8 cores and about 316 bench-minutes in all, over the plan's budget of 200 CPU-minutes (signoff/pending). tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 
