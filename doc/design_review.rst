@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by readers who had no part in it and got only the
-requirements and the plan. Each finding below is a case that the plan failed, worked by hand.
+The plan was reviewed before design work against the requirements alone. Each finding below is
+a case that the plan failed, worked as a hand estimate without simulation.
 The fix went into the plan, and the test or run that covers it is named here. Results are kept
 in the review table of the project (docs/review.md).
 

@@ -101,7 +101,7 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 | startup | settle_ns from a 1 us supply ramp | 3.2 to 3.7 |
 | ota_step | step_err_mv, gain_min_db | 0.4 to 0.5 |
 | ron | sampling-switch and precharge-gate resistance against node voltage (row at ss_hot only) | 1.7 |
-| ron_mdac | flip, reset and reference switch resistance (run by hand, since no row uses it) | under 0.1 |
+| ron_mdac | flip, reset and reference switch resistance (run with make sim, since no row uses it) | under 0.1 |
 
 The full run took 41 minutes on 8 cores and about 316 bench-minutes in all, over the plan's budget of 200 CPU-minutes (signoff/pending). tools/bench_minutes.py prints these minutes from a run's folders.
 
