@@ -24,19 +24,19 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-All figures are from schematic simulation with the kit's models and estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). None is from an extracted layout yet. "Full run" is `signoff run signoff/stage.toml` on the committed benches, as .ci/run ran it in a clean clone (SIGNOFF OPEN, every miss on the list of open items). "Sim" is `signoff sim signoff/stage.toml BENCH --corner C` on the same benches.
+All figures are from schematic simulation with the kit's models and estimated wire loads, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). None is from an extracted layout yet. "Full run" is `signoff run signoff/stage.toml` on the committed benches, as .ci/run ran it in a clean clone (SIGNOFF OPEN, every miss on the list of open items). "Sim" is `signoff sim signoff/stage.toml BENCH --corner C` on the same benches; the stage bench's figures are from sims at all four corners after the last change to its next-stage load.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Sampler SFDR, 9.53 MHz tone | at least 66 dB, every corner | 97.3 dB worst (tt), up to 106.7 dB | sampler bench, full run |
 | Sampler SFDR at tt (stretch) | at least 72 dB | 97.3 dB | sampler bench, full run |
 | Switch VGS variation over the input range | at most 20 mV (stretch 10 mV), every corner | 10.9 (tt), 16.9 (ss_cold), 27.6 (ss_hot, open), 4.6 mV (ff_cold) | vgs bench, full run |
-| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.40 (tt), 1.06 (ss_cold, open), 0.30 (ss_hot), 0.59 mV (ff_cold) | stage bench, sim |
+| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.29 (tt), 0.31 (ss_cold), 0.28 (ss_hot), 0.24 mV (ff_cold) | stage bench, sim |
 | Staircase conversions missing the ideal code by more than 1 LSB | 0, every corner | 0 of 48 at every corner | stage bench, sim |
 | Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | 22.0 and 26.6 mV (tt), 14.3 and 18.0 (ss_cold), 13.2 and 22.0 (ss_hot), 23.8 and 30.5 mV (ff_cold, 19 samples; one run stops, open) | subadc bench, full run; the absolute mean plus 3 sigma, from the run logs |
 | Differential and common-mode phase margin | at least 55 degrees, every corner | 70.8 to 76.1 and 71.7 to 77.9 degrees | ota_loop bench, full run |
 | OTA bias and CMFB start-up | at most 2000 ns, every corner | 48 to 148 ns | startup bench, full run |
-| Power | at most 1.4 mW at tt | 0.69 mW (0.83 mW at ff_cold) | stage bench, full run and sim |
+| Power | at most 1.4 mW at tt | 0.69 mW (0.83 mW at ff_cold) | stage bench, sim |
 | Oxide stress over the supply | at most 50 mV, every corner | 314 to 418 mV (open) | stress bench, full run |
 | Junction forward bias | at most 50 mV, every corner | 318 to 418 mV (open) | stress bench, full run |
 | SNDR with an ideal 9-bit back end | at least 56 dB, model | not built yet | |
@@ -46,9 +46,9 @@ The project adds rows of its own for the budgets and orderings that these rest o
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Non-overlap of p1 and p2 | at least 0.4 ns | 0.66 ns (ff_cold) to 1.41 ns | stage bench, sim |
+| Non-overlap of p1 and p2 | at least 0.4 ns | 0.64 ns (ff_cold) to 1.42 ns | stage bench, sim |
 | p1e falls before p1 | at least 0.1 ns | 0.21 ns (ff_cold) to 0.48 ns | stage bench, sim |
-| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.23 ns (ff_cold) to 0.47 ns | stage bench, sim |
+| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.26 ns (ff_cold) to 0.52 ns | stage bench, sim |
 | pre ends before p1d rises | at least 0.1 ns | 0.23 ns (ff_cold) to 0.53 ns | stage bench, sim |
 | Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.064 mV worst (ss_hot) | ota_step bench, sim |
 | OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.9 dB | ota_step bench, sim |

@@ -42,3 +42,4 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The first stage run read a 5.3 percent gain error.** The residue was read on the next-stage load after its top plates had been reset to vcm. Each bottom plate floats with about 14 fF of parasitic against 250 fF, so the reset moved the held difference by 5.3 percent of the residue. The load's plates now float until the next p2, as a real next stage's would until its own amplify phase. With the gain error fitted out, the first run left 0.18 mV.
 - **The stage bench took over 35 minutes of CPU.** A 20 ps print step caps ngspice's internal step at 20 ps. The step is 0.5 ns, and the local truncation error sets the step on the edges. The run takes 16 minutes at tt.
 - **The second stage run read a gain of 1.0074 on both the input and the reference terms.** Once p2 fell, the next-stage load's own track switches injected a charge that depends on the output level onto its floating top plates, and the bottom plates' parasitic turned part of it into a change of the plate difference. The next stage never sees this, because its held charge is fixed at the fall of p2e. The residue is now read halfway between the falls of p2e and p2, while the load still follows the output.
+- **The residue error at ss_cold was 1.06 mV, and swung by about 1 mV around zero residue.** Only ss_cold showed it, so the suspect was the next-stage load's track gate (6 um NMOS at minimum length with a 12 um PMOS), at its weakest with both outputs near mid-supply. A level-dependent share of the load's bottom-plate switch charge can then leave through the top plates when p2e falls. The load's track NMOS is now 12 um at L = 0.5 um and its bottom-plate switches are 2 um, which removed the error. The residue error is now 0.24 to 0.31 mV at every corner (stage bench, sim).
