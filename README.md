@@ -37,8 +37,8 @@ All figures are from schematic simulation with the kit's models and estimated wi
 | Differential and common-mode phase margin | at least 55 degrees, every corner | 70.8 to 76.1 and 71.7 to 77.9 degrees | ota_loop bench, full run |
 | OTA bias and CMFB start-up | at most 2000 ns, every corner | 48 to 148 ns | startup bench, full run |
 | Power | at most 1.4 mW at tt | 0.69 mW (0.83 mW at ff_cold) | stage bench, sim |
-| Oxide stress over the supply | at most 50 mV, every corner | 314 to 418 mV (open) | stress bench, full run |
-| Junction forward bias | at most 50 mV, every corner | 318 to 418 mV (open) | stress bench, full run |
+| Oxide stress over the supply | at most 50 mV, every corner | 316 to 418 mV (open) | stress bench, full run |
+| Junction forward bias | at most 50 mV, every corner | 319 to 418 mV (open) | stress bench, full run |
 | SNDR with an ideal 9-bit back end | at least 56 dB, model | not built yet | |
 | Model against transistors | at most 0.3 mV | not built yet | |
 

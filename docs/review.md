@@ -14,6 +14,6 @@ Each finding of the design review of the plan (doc/design_review.rst) is answere
 | DR8 model agreement | tests/test_measure.py: a residue paired with another conversion's D must fail, and so must a residue of swapped sign. | Both tests pass. The model and its bench are not built yet (signoff/pending). |
 | DR9 CMFB start-up | startup bench, every corner (full run): settle_ns and the output common mode at cycles 1, 2, 5 and 10. | settle_ns is 48 to 148 ns, under 2000 ns at every corner. Refresh and sense capacitors are equal (50 fF). |
 | DR10 CI time | Bench minutes from the full run (tools/bench_minutes.py), in the README. | About 316 bench-minutes in all, over the plan's 200: the sampler bench (about 20 minutes a corner) and the 80 sub-ADC mismatch runs (118 minutes together) are most of it. .ci/run took 41 minutes on 8 cores in a clean clone. Open. |
-| DR11 stress cases | Stress bench, every corner: power-up ramp with inputs and references ramping, then a 0.55 V tone; terminals of every MOS from the run's own expanded netlist (measure/stress.py), failing if any has none. | The bench reads 471 devices. excess_mv is 314 to 418 mV and forward_mv 318 to 418 mV: fast clock edges couple through the gate-drain capacitance of long-channel delay inverters (subadc and clockgen), and boosted bootstrap nodes cross the limits on their edges. Open. The planted layout fault waits for the drawn core. |
+| DR11 stress cases | Stress bench, every corner: power-up ramp with inputs and references ramping, then a 0.55 V tone; terminals of every MOS from the run's own expanded netlist (measure/stress.py), failing if any has none. | The bench reads 471 devices. excess_mv is 316 to 418 mV and forward_mv 319 to 418 mV: fast clock edges couple through the gate-drain capacitance of long-channel delay inverters (subadc and clockgen), and boosted bootstrap nodes cross the limits on their edges. Open. The planted layout fault waits for the drawn core. |
 | DR12 capacitor mismatch | 20-seed run of the MDAC gain. | Not built yet (signoff/pending): it belongs with the model. |
 | R2.1 next stage's sampling edge | Row p2e_lead (every corner), and the stage bench's residue read on the next-stage load between the falls of p2e and p2. | p2e leads p2 by 0.26 ns at ff_cold and 0.35 to 0.52 ns elsewhere (sim). |
