@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import random
 import re
 import subprocess
 import sys
@@ -42,6 +43,7 @@ VIA_PAD = 0.38          # Metal2 or Metal3 island under a via, large enough for 
 STUB = 0.24             # Metal3 and Metal5 riser width
 TRACK = 0.30            # Metal4 channel track width
 TRACK_PITCH = 0.66
+TRACK_GAP = 1.0         # between two nets on one track
 TOPVIA = 0.42
 TOP_WIDTH = 1.64        # TopMetal1 minimum width
 MACRO_GAP = 1.2
@@ -53,6 +55,8 @@ CHANNEL_CLEAR = 1.0
 CAP_ROW_CLEAR = 1.5
 UNIT_PITCH_EXTRA = 4.6  # room right of each capacitor for its two risers
 PLATE_CLEAR = 0.6       # Metal5 beside a plate wider than 5 um
+ROW_SEARCH_STEPS = 20000
+TIE_REACH = 8.0         # NMOS to the nearest substrate tie
 RING_CLEAR = 3.5        # room left of the MDAC ring for the summing-node riser
 
 
@@ -238,8 +242,10 @@ def via_stack(cell, x, y, bottom, top):
 
 # MOS MACRO
 
-def mos_macro(device, store):
+def mos_macro(device, store, tap=True):
     """The PCell with its gate bar and contact, source and drain straps, and a tap for its body.
+
+    An NMOS may go without its tap where a neighbour's substrate tie is near enough.
 
     Sources (even strips) are strapped in Metal1 above the channel, drains (odd strips) below the
     gate bar, and the gate bar is contacted left of the channel. The pins carry Metal2 pads for the
@@ -286,6 +292,8 @@ def mos_macro(device, store):
         pins.append(Pin(net, x, y, "metal3"))
 
     # body tap beside the channel
+    if device.kind == "nmos" and not tap:
+        return Macro(cell, -0.61 - MACRO_GAP / 2, right + MACRO_GAP / 2, pins)
     tap_x = right + 0.8
     tap_cell = store.get("ntap1" if device.kind == "pmos" else "ptap1", TAP_PARAMS)
     cell.add(gdstk.Reference(tap_cell, (tap_x, 0.0)))
@@ -372,22 +380,56 @@ def mirror(name):
     return name
 
 
-def row_order(mos, caps):
-    """The MOS row from the centre out: the bootstrap devices on the boosted nodes, the sampling
-    switches, the rest of the bootstrap, the bottom-plate switches.
+# Weight of each inner node of the bootstrap in the row's order: the nodes that the boost capacitor
+# charges at every boost count most.
+NODE_WEIGHT = {"p": 3, "z": 3, "c": 3, "gm": 2, "q": 2}
 
-    The boosted gate and the boost capacitor's top plate then have short tracks, because every
-    femtofarad on them that is not precharged to VIN turns into VGS that varies with VIN.
+
+def spread(order, width, fixed, weight):
+    """Weighted sum of the x spans of the nets, with the devices side by side from the centre."""
+    spans = {net: [x, x] for net, xs in fixed.items() for x in xs}
+    cursor = CENTRE_GAP
+    for device in order:
+        x = cursor + width[device.name] / 2
+        cursor += width[device.name]
+        for net in set(device.nets.values()):
+            if net in weight:
+                low, high = spans.setdefault(net, [x, x])
+                spans[net] = [min(low, x), max(high, x)]
+    return sum(weight[net] * (high - low) for net, (low, high) in spans.items())
+
+
+def row_order(mos, caps, cap_pins, width):
+    """The MOS row from the centre out: the bootstrap as one compact group, the sampling switches,
+    the bottom-plate switches.
+
+    The bootstrap's order is searched (moves of one device, fixed seed) for the shortest inner
+    nets, the boosted gate and the boost capacitor's plates included, because every femtofarad on
+    a node that the boost capacitor charges turns into VGS that varies with VIN or a slower boost.
     """
     switches = [device for device in mos if "." not in device.name and device.nets["g"].startswith("vg")]
     bottom_plate = [device for device in mos if "." not in device.name and device not in switches]
     bootstrap = [device for device in mos if "." in device.name]
-    booster = max((device for device in caps if "." in device.name), key=lambda device: device.size["w"])
-    boosted = {device.nets["g"] for device in switches} | {booster.nets["top"]}
-    near = [device for device in bootstrap if boosted & set(device.nets.values())]
-    near.sort(key=lambda device: sum(net in boosted for net in device.nets.values()))
-    rest = [device for device in bootstrap if device not in near]
-    return near + switches + rest + bottom_plate
+    gate = switches[0].nets["g"]
+    weight = {net: NODE_WEIGHT.get(net.split(".")[-1], 1)
+              for device in bootstrap for net in device.nets.values() if "." in net}
+    weight[gate] = 3
+    group = sum(width[device.name] for device in bootstrap)
+    fixed = {net: [pin.x for pin in cap_pins if pin.net == net] for net in weight}
+    fixed[gate] = [CENTRE_GAP + group + 1.0]
+    fixed = {net: xs for net, xs in fixed.items() if xs}
+
+    order = list(bootstrap)
+    cost = spread(order, width, fixed, weight)
+    chooser = random.Random(7)
+    for _ in range(ROW_SEARCH_STEPS):
+        start, end = chooser.randrange(len(order)), chooser.randrange(len(order))
+        trial = list(order)
+        trial.insert(end, trial.pop(start))
+        trial_cost = spread(trial, width, fixed, weight)
+        if trial_cost <= cost:
+            order, cost = trial, trial_cost
+    return order + switches + bottom_plate
 
 
 class Half:
@@ -427,9 +469,14 @@ class Half:
         self.pins.append(Pin(self.ground, left + (x0 + x1) / 2, bottom - 2.2, "metal5"))
 
     def place_mos(self, device, cursor, top):
-        macro = mos_macro(device, self.store)
+        """Places one MOS at the cursor. An NMOS takes a substrate tie only where the last one is
+        more than TIE_REACH to its left, well within the kit's 20 um latch-up distance."""
+        tap = device.kind == "pmos" or cursor - self.last_tie > TIE_REACH
+        macro = mos_macro(device, self.store, tap)
         origin = cursor - macro.left
         self.place(macro, origin, 0.0)
+        if tap and device.kind == "nmos":
+            self.last_tie = origin + macro.right
         return origin + macro.right, max(top, device.size["w"] / device.size["ng"] * 1e6 + 0.6)
 
     def draw_capacitors(self, caps):
@@ -488,43 +535,59 @@ class Half:
         centred(self.cell, TOPVIA1, island_x, island_y, TOPVIA)
         self.pins.append(Pin(net, island_x, island_y - 0.31, "metal5"))
 
-    def draw(self, track_of, shared):
+    def arrange(self):
+        """Places the capacitors and the MOS row, so every pin's x is known before the tracks."""
         caps = [device for device in self.devices if device.kind == "cap"]
-        mos = row_order([device for device in self.devices if device.kind != "cap"], caps)
 
         # CAPACITORS, drawn first in a cell of their own with the row's bottom at y = 0
         half_cell, half_pins = self.cell, self.pins
         self.cell, self.pins = gdstk.Cell(half_cell.name + "_capacitors"), []
         self.draw_capacitors(caps)
-        cap_cell, cap_pins = self.cell, self.pins
+        self.cap_cell, self.cap_pins = self.cell, self.pins
         self.cell, self.pins = half_cell, half_pins
 
         # MOS ROW
+        width = {}
+        for device in self.devices:
+            if device.kind != "cap":
+                macro = mos_macro(device, self.store, tap=device.kind == "pmos")
+                width[device.name] = macro.right - macro.left
+        mos = row_order([device for device in self.devices if device.kind != "cap"], caps, self.cap_pins, width)
         # A switch whose drain is a high-impedance plate net sits under that net's riser, so the
         # net's track stays a few microns long and crosses no other riser.
         anchors = {}
         for device in mos:
             if device.nets["d"] in self.sensitive:
-                anchors[device.name] = min(pin.x for pin in cap_pins if pin.net == device.nets["d"])
+                anchors[device.name] = min(pin.x for pin in self.cap_pins if pin.net == device.nets["d"])
         waiting = sorted((device for device in mos if device.name in anchors), key=lambda device: anchors[device.name])
         cursor = CENTRE_GAP
-        top = 0.0
+        self.top = 0.0
+        self.last_tie = -TIE_REACH
         for device in [device for device in mos if device.name not in anchors] + [None]:
             while waiting and (device is None or anchors[waiting[0].name] <= cursor + 2.0):
-                cursor, top = self.place_mos(waiting.pop(0), cursor, top)
+                cursor, self.top = self.place_mos(waiting.pop(0), cursor, self.top)
             if device is not None:
-                cursor, top = self.place_mos(device, cursor, top)
+                cursor, self.top = self.place_mos(device, cursor, self.top)
+        return self
 
+    def extents(self, shared):
+        """The x span of each net's pins, from the centre line for a net that both halves share."""
+        spans = {}
+        for pin in self.pins + self.cap_pins:
+            low, high = spans.get(pin.net, (pin.x, pin.x))
+            spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+        return {net: ((0.0 if net in shared else low), high) for net, (low, high) in spans.items()}
+
+    def wire(self, track_of, shared):
         # CHANNEL
-        channel_bottom = top + CHANNEL_CLEAR
+        channel_bottom = self.top + CHANNEL_CLEAR
         channel_top = channel_bottom + TRACK_PITCH * (max(list(track_of.values()) + self.shields) + 1)
         self.channel_bottom = channel_bottom
         row = channel_top + CAP_ROW_CLEAR + 2.2
-        self.cell.add(gdstk.Reference(cap_cell, (0.0, snap(row))))
-        self.pins += [Pin(pin.net, pin.x, pin.y + snap(row), pin.layer) for pin in cap_pins]
+        self.cell.add(gdstk.Reference(self.cap_cell, (0.0, snap(row))))
+        self.pins += [Pin(pin.net, pin.x, pin.y + snap(row), pin.layer) for pin in self.cap_pins]
 
         # RISERS AND TRACKS
-        extent = {}
         for pin in self.pins:
             y = channel_bottom + TRACK_PITCH * track_of[pin.net]
             if pin.layer == "metal3":
@@ -534,12 +597,8 @@ class Half:
             else:
                 box(self.cell, METAL5, pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y - TRACK / 2)
                 centred(self.cell, VIA4, pin.x, y, VIA)
-            low, high = extent.get(pin.net, (pin.x, pin.x))
-            extent[pin.net] = (min(low, pin.x), max(high, pin.x))
         self.tracks = {}
-        for net, (low, high) in extent.items():
-            if net in shared:
-                low = 0.0
+        for net, (low, high) in self.extents(shared).items():
             y = channel_bottom + TRACK_PITCH * track_of[net]
             box(self.cell, METAL4, low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
             self.tracks[net] = (low, high, y)
@@ -557,6 +616,25 @@ class Half:
         box(self.cell, METAL5, 1.0 - STUB / 2, min(ends) - TRACK / 2, 1.0 + STUB / 2, max(ends) + TRACK / 2)
         centred(self.cell, VIA4, 1.0, ground_y, VIA)
         return self
+
+
+def pack_tracks(spans, first):
+    """Tracks for the nets by their x spans, lowest free track first (left-edge packing).
+
+    Nets whose spans do not overlap share a track with a gap between them, so a short inner net
+    runs beside its neighbours only over its own few microns.
+    """
+    ends, track_of = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if low - end >= TRACK_GAP + TRACK:
+                ends[index] = high
+                break
+        else:
+            index = len(ends)
+            ends.append(high)
+        track_of[net] = first + index
+    return track_of
 
 
 def build(schematics, top, folder, probed):
@@ -585,9 +663,13 @@ def build(schematics, top, folder, probed):
         order.append(net)
         shields.append(len(order))
         order.append(None)
-    order += sorted(nets["p"] - set(sensitive) - {ground}) + unused
+    # The boosted gate and the boost capacitor's top plate run next to each other and to a shield,
+    # with an empty track before the rest, since an edge coupled into either moves VGS.
+    gate = next(device.nets["g"] for device in halves["p"] if "." not in device.name and device.nets["g"].startswith("vg"))
+    booster = max((device for device in halves["p"] if device.kind == "cap" and "." in device.name),
+                  key=lambda device: device.size["w"])
+    order += [gate, booster.nets["top"], None]
     track_of = {net: index for index, net in enumerate(order) if net is not None}
-    track_of.update({mirror(net): index for net, index in list(track_of.items()) if net not in shared})
 
     store = PcellStore(Path(folder) / "pcells")
     wanted = {(device.kind, json.dumps(mos_params(device) if device.kind != "cap" else cap_params(device)))
@@ -606,7 +688,16 @@ def build(schematics, top, folder, probed):
         half = Half(f"{top}_half_{side}", ordered, store)
         half.shields = shields
         half.sensitive = sensitive if side == "p" else [mirror(net) for net in sensitive]
-        drawn[side] = half.draw(track_of, shared)
+        drawn[side] = half.arrange()
+
+    # TRACKS, packed from the p half and mirrored
+    spans = drawn["p"].extents(shared)
+    spans = {net: span for net, span in spans.items() if net not in track_of}
+    spans.update({net: (0.0, 2.0) for net in unused})
+    track_of.update(pack_tracks(spans, len(order)))
+    track_of.update({mirror(net): index for net, index in list(track_of.items()) if net not in shared})
+    for side in "pn":
+        drawn[side].wire(track_of, shared)
     for net in unused:
         y = drawn["p"].channel_bottom + TRACK_PITCH * track_of[net]
         box(drawn["p"].cell, METAL4, 0.0, y - TRACK / 2, 2.0 + TRACK / 2, y + TRACK / 2)
