@@ -69,13 +69,15 @@ cdl dl 0 10f
 
 * START STATE
 * The decision latches start at d = 1, the side that the deadline does not
-* force, as after a conversion above both thresholds.
+* force, as after a conversion above both thresholds. Every other node
+* starts at 0 V (uic), because the operating point with the extracted sampler
+* ends in NaN at ss_cold.
 .ic v(xsub.xdh.q)={vdd} v(xsub.xdh.qb)=0 v(xsub.xdl.q)={vdd} v(xsub.xdl.qb)=0
 
 .control
 set num_threads=1
 save time p2 pc dh dl selhp selhn sellp selln xsub.forceb xsub.xdh.ready xsub.xdl.ready
-tran 0.1n 48n
+tran 0.1n 48n 0 uic
 
 let half = vecmax(v(pc))/2
 let forced = 2

@@ -48,7 +48,7 @@ vpre pre_on 0 {vdd}
 vwell well 0 {vdd}
 
 .save v(vinp) v(xsamp.vgp) i(vprobe_s) i(vprobe_t)
-.tran 20p 275n uic
+.tran 0.2n 275n uic
 
 .control
 run
@@ -70,6 +70,8 @@ alter vboost dc = $vgs_settled_text
 
 * A second run from zero sweeps the replicas slowly; a dc sweep would need the
 * operating point of the whole bench, which does not converge at ss_cold.
+* The clock is held low there because only the replicas are read.
+alter @vclk[pulse] = [ 0 0 0 100p 100p 24.9n 50n ]
 tran 200p 100n uic
 let ron_s = 1m / abs(i(vprobe_s))
 let ron_pre = 1m / abs(i(vprobe_t))

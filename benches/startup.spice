@@ -42,12 +42,14 @@ xload outp outn p2 p2e vrefn tpp snp tpn snn vdd 0 next_stage
 
 * The figures need 5 mV and 2 percent, so a tolerance looser than the settling
 * benches' is enough, and it halves the run. Looser still, the solver stalls at
-* clock edges after the ramp.
+* clock edges after the ramp. The charge tolerance stays at its default,
+* because ten times that halved the run again but moved the output common
+* mode by 8 mV at ss_hot.
 .option reltol=1e-3
 
 .control
 save v(outp) v(outn) v(vcm) v(vdd) v(p2) v(xp) v(xn) @n.xamp.xcore.xmt.nsg13_lv_pmos[ids]
-tran 2n 3.2u 0 uic
+tran 5n 3.2u 0 uic
 let tail_current = abs(@n.xamp.xcore.xmt.nsg13_lv_pmos[ids])
 write startup.raw v(outp) v(outn) v(vcm) v(vdd) v(p2) v(xp) v(xn) tail_current
 .endc

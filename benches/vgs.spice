@@ -54,6 +54,11 @@ xsub chp chn clp cln uap ubp uan ubn vrefp vrefn p1 p1b p2 p2b pc pcb
 * The run starts from zero (uic) because the operating point of the clock
 * generator with the floating bootstrap nodes does not converge at ss_cold.
 .save v(vinp) v(vinn) v(xsamp.vgp) v(xsamp.vgn) v(p1db) v(vdd)
+.save v(p1) v(p1e) v(pre) v(p1d) v(p2) v(p2e) v(pc)
+* Trapezoidal integration takes about a quarter less time than gear here, and
+* left the worst residue error at ff_cold at 0.271 mV and moved dvgs_mv at tt
+* by 0.05 mV.
+.options method=trap
 .tran 100p 635n uic
 
 .control
@@ -135,5 +140,31 @@ echo "boost_step_mv = $&boost_step_mv"
 echo "vgs_low_v = $&vgs_low_v"
 echo "vg_track_err_mv = $&vg_track_err_mv"
 echo "precharge_err_mv = $&precharge_err_mv"
+
+* PHASE ORDER IN THE LAST CONVERSION
+* The same figures as the stage bench, so the clock generator can be checked
+* on this shorter run at corners outside the sign-off set.
+let half = 0.5 * v(vdd)[1]
+let track = (1 + levels) * 50n
+let amplify = track + 20n
+meas tran p2e_lead trig v(p2e) val=$&half fall=1 td=$&track targ v(p2) val=$&half fall=1 td=$&track
+meas tran gap_rise trig v(p2) val=$&half fall=1 td=$&track targ v(p1) val=$&half rise=1 td=$&track
+meas tran gap_fall trig v(p1) val=$&half fall=1 td=$&amplify targ v(p2) val=$&half rise=1 td=$&amplify
+meas tran p1e_lead trig v(p1e) val=$&half fall=1 td=$&amplify targ v(p1) val=$&half fall=1 td=$&amplify
+meas tran pre_gap trig v(pre) val=$&half fall=1 td=$&track targ v(p1d) val=$&half rise=1 td=$&track
+meas tran pc_delay trig v(p2) val=$&half rise=1 td=$&amplify targ v(pc) val=$&half rise=1 td=$&amplify
+let p2e_lead_ns = p2e_lead * 1e9
+let nonoverlap_ns = gap_rise * 1e9
+if gap_fall < gap_rise
+  let nonoverlap_ns = gap_fall * 1e9
+end
+let p1e_lead_ns = p1e_lead * 1e9
+let pre_gap_ns = pre_gap * 1e9
+let pc_delay_ns = pc_delay * 1e9
+echo "p2e_lead_ns = $&p2e_lead_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "p1e_lead_ns = $&p1e_lead_ns"
+echo "pre_gap_ns = $&pre_gap_ns"
+echo "pc_delay_ns = $&pc_delay_ns"
 .endc
 .end

@@ -88,7 +88,7 @@ xd1b d1a d1b vdd vss clockgen_delay c=3.6u
 xd1c d1b n1d vdd vss clockgen_delay c=3.6u
 xd1e n1d n1db vdd vss clockgen_inv wn=0.3u wp=0.6u
 xcn1db n1db vss cap_cmim w=1.6u l=1.6u                   $ 4 fF
-xd1f n1d n1dd vdd vss clockgen_delay c=2.5u             ; 0.2 ns from pre to p1d at ff_cold
+xd1f n1d n1dd vdd vss clockgen_delay c=3.2u             ; 0.14 ns from pre to p1d at ff_cold
 xpre n1 n1db pre_sb vdd vss clockgen_nand               ; n1db falls first
 xp1d n1dd p1int p1d_sb vdd vss clockgen_nand            ; p1int falls first
 
@@ -113,22 +113,23 @@ xcl6 p2e_sb vss cap_cmim w=1.6u l=1.6u
 xcl7 pc_sb vss cap_cmim w=1.6u l=1.6u
 
 * OUTPUT DRIVERS
-* Sized for 80 to 200 ps edges from ff_cold to ss_cold. p1 and p1b carry the
-* bootstraps' pump capacitors, about 200 fF each. p1d and p1db are four
-* times the size their load needs, because the bootstrap's latch couples back
-* onto them through 35 fF.
+* Sized for 80 to 200 ps edges from ff_cold to ss_cold. p1d and p1db are four
+* times the size their gate loads need, because the bootstraps' boosted nodes
+* couple back onto them. preb drives the dummies on the bootstraps' floating
+* nodes tn and cm, whose channels kick it at every edge, so its last stage is
+* twice the size its load needs.
 * p2eb has no load in the stage, and pc drives only the sub-ADC's deadline,
 * so their drivers are small enough to be loaded by their wires.
 xdrp1 p1int_b p1 p1b vdd vss clockgen_driver wn=5.4u wp=12u wnb=5.4u wpb=12u
 xdrp1e p1e_sb p1e p1eb vdd vss clockgen_driver wn=1.4u wp=3u wnb=0.65u wpb=1.2u
-xdrpre pre_sb pre preb vdd vss clockgen_driver wn=0.75u wp=1.5u wnb=0.45u wpb=0.8u
+xdrpre pre_sb pre preb vdd vss clockgen_driver wn=0.75u wp=1.5u wnb=0.9u wpb=1.6u
 xdrp1d p1d_sb p1d p1db vdd vss clockgen_driver wn=4.8u wp=11.2u wnb=8u wpb=17.2u
 xdrp2 p2_sb p2 p2b vdd vss clockgen_driver wn=3u wp=7.5u wnb=1.8u wpb=4.5u
 xdrp2e p2e_sb p2e p2eb vdd vss clockgen_driver wn=1.1u wp=2.4u wnb=0.3u wpb=0.6u
 xdrpc pc_sb pc pcb vdd vss clockgen_driver wn=0.4u wp=0.9u wnb=0.65u wpb=1.1u
 
-* The bootstraps couple onto p1, p1b, p1d and p1db through their pump and
-* latch capacitors, so each carries 40 fF of its own to halve the step. It
+* The bootstraps couple onto p1, p1b, p1d and p1db through their boosted
+* nodes, so each carries 40 fF of its own to halve the step. It
 * matters most at the bottom of the power-up ramp, where the drivers are weak.
 xcp1 p1 vss cap_cmim w=5.2u l=5.2u
 xcp1b p1b vss cap_cmim w=5.2u l=5.2u

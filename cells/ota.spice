@@ -47,6 +47,11 @@ xrtop rtop vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
 xrpc vbn vcp rtop vdd sg13_lv_pmos w=1.2u l=0.35u ng=1
 xrnc vbn vcn rfold vss sg13_lv_nmos w=1.4u l=1u ng=1
 xrsk rfold vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=1
+* On the supply ramp vbn charges its 1 pF from the 3 uA of xrtop alone, so the
+* sinks lag the tail, the folding nodes rise and both outputs sit on vss, where
+* the next edge kicks them below it. The follower lifts vbn while rfold is high
+* and is off by 0.15 V or more once the replica runs.
+xrsu vdd rfold vbn vss sg13_lv_nmos w=1u l=1u ng=1
 
 * BIAS DECOUPLING
 * The sink and cascode gates are shared by both halves, so a common-mode swing
@@ -108,6 +113,15 @@ xsn outn cmfb cap_cmim w=8.1u l=8.1u
 * amplify phase does not carry them.
 xrp topp botp cap_cmim w=8.1u l=8.1u ; refresh equal to sense, halves the error each cycle
 xrn topn botn cap_cmim w=8.1u l=8.1u
+
+* Between the phases each refresh capacitor floats with only its wiring to
+* ground, so the channel charge of the opening switches moved both plates
+* 0.37 V down at ff_cold and took botp 0.16 V below vss. The capacitors on the
+* top plates hold botp above vss. They see only outp and vcm, never cmfb,
+* but the injected charge that they keep still moves the output common mode,
+* by 2.3 mV at ff_cold with 40 fF, so they are no larger than needed.
+xgp topp vss cap_cmim w=3.7u l=3.7u                      $ 20 fF
+xgn topn vss cap_cmim w=3.7u l=3.7u
 
 * The NMOS of each transmission gate is long for its lower threshold near mid-supply.
 xs1pn outp p1 topp vss sg13_lv_nmos w=1u l=0.5u ng=1

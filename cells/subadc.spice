@@ -36,6 +36,10 @@ xcy y vss cap_cmim w=1.6u l=1.6u                         $ 4 fF
 * when ina is below inb. forceb pulls outb up when the deadline passes.
 .subckt subadc_comparator ina inb outa outb pcb forceb vdd vss
 xtail tail pcb vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ; slow enough to integrate before the latch fires
+* The rising pcb lifts the floating tail past vdd through the gate overlap of
+* xtail, and with an over-range input the comparator side of the sampler sits
+* just below vss, so the tail carries a capacitor to hold the input pair's VGS.
+xct tail vss cap_cmim w=2.2u l=2.2u                      $ 7 fF
 xina pa ina tail vdd sg13_lv_pmos w=2u l=0.2u ng=1 ; 3.5 mV Vt sigma, 4 fF on an 80 fF input
 xinb pb inb tail vdd sg13_lv_pmos w=2u l=0.2u ng=1
 xlpa outa outb pa vdd sg13_lv_pmos w=1u l=0.2u ng=1
@@ -162,7 +166,7 @@ xchb holdb vss cap_cmim w=4u l=4u                        $ 24 fF
 xdl1 pc dl1 vdd vss subadc_delay c=4u
 xdl2 dl1 pcd vdd vss subadc_delay c=4u
 xdlf pcd pc forceb vdd vss subadc_nand                  ; pc falls first
-xcf forceb vss cap_cmim w=1.6u l=1.6u                    $ 4 fF
+xcf forceb vss cap_cmim w=2.8u l=2.8u                    $ 12 fF, pc kicks forceb up as the reset leaves both outputs below vss
 
 * HIGH COMPARATOR (dh = 1 when chn is above chp)
 xch chp chn oha ohb pcb forceb vdd vss subadc_comparator

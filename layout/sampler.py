@@ -691,9 +691,18 @@ def build(schematics, top, folder, probed):
         drawn[side] = half.arrange()
 
     # TRACKS, packed from the p half and mirrored
+    # The phases run the whole half, so each keeps an empty track on either side, and the
+    # supply separates them from the inner nodes of the bootstraps, which they would kick.
     spans = drawn["p"].extents(shared)
     spans = {net: span for net, span in spans.items() if net not in track_of}
     spans.update({net: (0.0, 2.0) for net in unused})
+    supply = sorted(net for net in shared if net in spans and net.startswith("vdd"))
+    phases = sorted(net for net in shared if net in spans and net not in supply)
+    for net in phases:
+        order += [net, None]
+    order += supply
+    track_of = {net: index for index, net in enumerate(order) if net is not None}
+    spans = {net: span for net, span in spans.items() if net not in track_of}
     track_of.update(pack_tracks(spans, len(order)))
     track_of.update({mirror(net): index for net, index in list(track_of.items()) if net not in shared})
     for side in "pn":

@@ -16,14 +16,15 @@ SHOWN = 3
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--under", help="judge only the devices inside this top-level instance")
+    parser.add_argument("--under", help="judge only the devices inside this instance (x1, or x1.x2 for one inside it)")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         found = devices(folder / "listing.txt")
         if arguments.under:
-            found = [device for device in found if device.name.split(".")[1:2] == [arguments.under.lower()]]
+            path = arguments.under.lower().split(".")
+            found = [device for device in found if device.name.split(".")[1:1 + len(path)] == path]
             if not found:
                 raise RecordError(f"no MOS device inside {arguments.under}")
         rows = device_stress(found, read_raw(folder / "stress.raw"), vdd)

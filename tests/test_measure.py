@@ -274,3 +274,11 @@ def test_stress_post_judges_only_the_instance_named(tmp_path, monkeypatch, capsy
     assert stress_post.main(["--under", "x1"]) == 0
     assert stress_post.main(["--under", "x2"]) == 1
     assert "no MOS device inside x2" in capsys.readouterr().err
+
+
+def test_stress_post_judges_a_nested_instance_alone(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert stress_post.main(["--under", "x1.xn"]) == 0
+    assert "stress devices: 1" in capsys.readouterr().out
+    assert stress_post.main(["--under", "x1.xq"]) == 1

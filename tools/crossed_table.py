@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,7 +18,18 @@ def limits(config):
     if "include" in data:
         found.update(limits(data["include"]))
     for spec in data.get("spec", []):
-        found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("stretch", False))
+        found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("stretch", False),
+                               spec["figure"])
+    return found
+
+
+def printed(run_log):
+    """{name: value} of every 'name = number' line of a run's log."""
+    found = {}
+    for line in Path(run_log).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = ([-+0-9.eE]+)\s*", line)
+        if match:
+            found[match[1]] = float(match[2])
     return found
 
 
@@ -33,13 +45,21 @@ def main():
         with open(path) as table:
             for row in csv.DictReader(table):
                 values.setdefault((bench, row["row"]), {})[row["where"]] = float(row["value"])
+        # Rows of another bench whose figure this bench prints too (the phase order of the stage
+        # bench, which the vgs bench repeats)
+        for corner_log in sorted(path.parent.glob(f"{bench}/*/run.log")):
+            figures = printed(corner_log)
+            for name, (_, _, _, _, figure) in bounds.items():
+                source, _, figure_name = figure.partition(".")
+                if source != bench and figure_name in figures:
+                    values.setdefault((bench, name), {})[corner_log.parent.name] = figures[figure_name]
     if not values:
         print(f"no crossed runs under {arguments.runs}", file=sys.stderr)
         return 1
     print("| Bench | Row | Limit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for (bench, row), by_corner in sorted(values.items()):
-        low, high, unit, stretch = bounds[row]
+        low, high, unit, stretch, _ = bounds[row]
         limit = " ".join(part for part in (f"min {low}" if low is not None else "", f"max {high}" if high is not None else "") if part)
         cells = []
         for corner in CORNERS:

@@ -7,6 +7,11 @@ import sys
 
 PERIOD_NS = 50.0
 EDGE_NS = 0.1
+
+# A level changes 2 ns after the clock rises, once the next stage has taken the previous
+# residue on the fall of p2e. A step just before that edge couples through the open sampling
+# switches and the plate wiring into the output, which no DC input does.
+STEP_DELAY_NS = 2.0
 COMMON_MODE = 0.6
 VREF = 0.5
 THRESHOLD = VREF / 4
@@ -38,7 +43,7 @@ def scrambled(values, stride=STRIDE):
 def pwl(values, polarity):
     points = [(0.0, COMMON_MODE)]
     for index, level in enumerate(values):
-        start = (WARM_UP + index) * PERIOD_NS
+        start = (WARM_UP + index) * PERIOD_NS + STEP_DELAY_NS
         volts = COMMON_MODE + polarity * level / 2
         points += [(start, points[-1][1]), (start + EDGE_NS, volts)]
     return " ".join(f"{time:g}n {volts:.7f}" for time, volts in points)

@@ -21,6 +21,9 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The output common mode settled 13.1 mV low at ss_cold in the startup bench, against 5 mV.** Each move into p2 multiplied the CMFB offset by about 2.3, because the gate of xma loads cmfb. We tried 100 fF sense capacitors (-10.5 mV), an output reset across the outputs (-16.4 mV, rejected), the sink replica on the input level (-8.2 mV), and trimmed xmb from 21 um to 19 um, which gives -3.4 to +3.6 mV over the corners. The margin at ss_cold is thin.
 - **The step bench found no operating point at ss_cold with the boost capacitors in it.** It now ramps the supply over 20 ns from 0 V and runs eight warm-up conversions, since with four the outputs were still near a rail at ss_cold.
 
+- **The CMFB refresh capacitors took botp 0.16 V below vss every cycle at ff_cold (stress bench, schematic).** Between the phases each refresh capacitor floats with only its wiring to ground, so the channel charge of the opening switches moved both plates about 0.37 V down. 20 fF from each top plate to vss holds botp at 0.18 V or more after the ramp. 40 fF raised the start-up common-mode error at ff_cold from 2.47 to 4.73 mV against 5 mV.
+- **The OTA outputs latch onto a rail during the supply ramp and the next clock edge kicks them past it (stress bench, schematic).** vbn charged its 1 pF from 3 uA alone, so the sinks lagged the tail. An NMOS follower now lifts vbn while rfold is high and is off by 0.17 V or more once the replica runs, which took the worst OTA device at ff_cold from 159 to 90 mV, the MDAC's from 168 to 132 mV and the next-stage load's from 169 to 135 mV. A CMFB reference from the vcm divider removed the high latch at ss_cold but not the low one and moved the start-up common-mode error from -2.75 to -4.19 mV, so it was reverted. Below about 1.0 V the replica-biased tail runs in triode and the common-mode loop through Cf latches, and every end of track drops the summing nodes by about 0.3 V. The remaining fix needs the stage held in a safe state until the supply can carry the OTA (a supply-good signal that keeps the output reset and p1 active), which is not built. The stress rows stand open.
+
 ## Bootstrap and sampler
 
 - **vg stopped 80 mV short of vin after pre at 0.35 V.** The precharge NMOS's channel charge pulled vg down when pre fell. The NMOS is smaller and has a half-size dummy, driven by a local inverter so that it turns on just after the NMOS turns off whatever the skew of preb.
@@ -42,7 +45,11 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **VGS still rose with VIN once boosted.** gm, tn and cm follow vg up to vdd less a threshold and take their charge from the boost capacitor. Those devices are smaller, share drains, and the boost capacitor went from 1.2 pF to 1.8 pF. dvgs_mv at ff_cold fell from 23.1 to 16.8 mV (vgs bench, schematic).
 - **The sampling switches were 44.5 ohm at mid-range at ss_hot.** They are 15 percent wider, all of a half together. ron_s_mid_ohm is now 27.5 ohm at ss_hot (ron bench, schematic).
 - **The precharge error is 9.8 to 17.3 mV against 5 mV (vgs bench, schematic).** At ss_cold near VIN of 0.55 V neither device of the precharge gate has overdrive within 1 ns of pre, and elsewhere about 10 mV is the channel charge that xmtn leaves on vg when pre falls. Four sizings at ss_cold gave 24 mV (4 um by 0.35 um NMOS with a 10 um PMOS), 41 mV (3 um with 10 um), 35.5 mV (3 um with 20 um) and 35.1 mV (4 um by 0.7 um with 20 um). The fix needs a longer pre at ss_cold or a gate drive above vdd for the NMOS, so the row stands open.
-- **The stress rows still fail in the bootstrap.** xmgd is up to 519 mV past the supply across drain and source at the end of p1 with the over-range tone at ss, because gm falls to 0 while vg is still near 1.87 V. q falls to -0.4 V at a fall of p1 during the supply ramp. The doubler's gates pass just above vdd while both channel ends sit at vdd, which the rule counts as depletion. The n-well on p is forward-biased at power-up (xmtp, 335 mV), since the well switch that follows the higher of p and VIN is not built yet.
+- **The bootstrap passed the supply by 300 to 570 mV (sampler_stress bench, schematic).** xmgd carried vg - gm across drain and source: about VIN plus a threshold while boosted, and up to vin + vdd at the end of p1, when xmpd pulled gm to vss while vg was still high. The doubler's gates sat just above vdd while both channel ends were at vdd, which the rule counts as depletion. The doubler and its NMOS charger are gone, and a PMOS from vdd to p, gated by vg with its well on p, refills the boost capacitor while vg is low. xmpd now discharges gm into q instead of vss, and a slow PMOS on p1db holds gm at vdd during the track, so xmgd never carries more than the boost. cm and tn had the same static fault on xmcg and xmtg (127 and 61.5 mV at ss_cold), so they are held at vdd in the same way, each with 7 fF against the clock kicks and a dummy on cm.
+- **vg then had to come down with p at the end of p1.** q falls through xmq (6 um) against 800 fF on q while vg follows p through xmt (3 um), which keeps vg - q within vdd. Larger ratios gave 52 to 133 mV. With 500 fF and a 4 um xmq, the boost settled faster but the q dip at p1d left 49.8 mV at ff_cold, so the larger capacitor was kept. The path from vin through xmic and xmin into q is cut within about 1 ns as vg falls.
+- **A clock-gated NMOS lifting c after pre (766 to 794 mV) and an NMOS follower on gm (299.5 mV) were tried and dropped.** The first saw p1d fall under a boosted source, and the second's drain at vdd met the gate-to-bulk check while vg was between vdd and vdd + 0.3 V.
+- **The sampling switches still pass the supply at ss_cold with the over-range tone (sampler_stress bench, 57.6 mV on the schematic).** As vg rises from VIN at p1d, and again as it falls at the end of p1, it passes VIN + 0.3 V while the channel sits at VIN and is not yet inverted, so the rule counts the gate-to-bulk voltage. At 1.08 V that exceeds vdd + 50 mV whenever VIN is above about 0.83 V, and the tone reaches 0.84 V at the node. No change to the bootstrap removes this, since any NMOS switch whose gate moves from VIN to VIN + vdd passes through that state. The row stands open at ss_cold.
+- **The n-well on p is forward-biased during the supply ramp (476 to 737 mV, stress bench, schematic).** p lags vdd on the ramp, so the vdd diffusion of the charger PMOS forward-biases the well. The well switch that follows the higher of p and VIN is not built yet.
 - **The sampler bench ran past 13 minutes a corner with 128 samples.** The record is now 64 samples with 31 cycles (9.6875 MHz) and two warm-up conversions. A 250 ps print step saved only about 10 percent, so the step stays at 100 ps.
 
 ## Clock generator, sub-ADC and MDAC switches
@@ -61,6 +68,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The deadline never forced a comparator with equal inputs (DR6).** The comparator drifts to one side about 1.5 ns after pc, and the old force device could not turn a latch that had started. A later or stronger force still forced none, a 0.3 um force acting only while the other output is low forced one with one select error at ss_hot, and the same force at 0.6 um with the deadline about 1.6 ns after pc at the slow corners forces both with no select error at every corner (deadline bench).
 - **One mismatch run of the subadc bench (ff_cold, sample 9) stopped with timestep too small 1 ns in.** Its operating point left both decision latches halfway and the bootstrap pump half charged. The bench starts the latches with .ic and runs one warm-up conversion, and all 80 runs finish.
 - **The sub-ADC still kicks 50.6 mV below vss at ff_cold (stress bench).** At regeneration the losing StrongARM output dips below vss. Minimum reset devices gave 74 mV, an equaliser at reset with 3 fF output capacitors 56.6 mV, 5 fF 51.3 mV, and 6 fF 50.6 mV. The row stands open.
+- **The sub-ADC's input PMOS passed the supply by 55.4 mV at ss_cold (stress bench, schematic).** The rising pcb lifted the floating comparator tail 39 mV above vdd through the tail device's gate overlap, while the over-range tone held clp 14 mV below vss. A 7 fF capacitor on each tail brings it to 46.4 mV. At ff_cold the force device then saw 51.7 mV, because the falling pcb leaves both outputs below vss while pc lifts forceb. forceb now carries 12 fF (49.5 to 49.8 mV). It is not larger because a larger capacitor delays the deadline, which is already 1.73 ns after pc at ss_cold.
 - **The subadc bench took 1.4 to 2.0 minutes a run.** reltol of 1e-3 in the bench cut a run at ss_cold from 130 s to 61 s, and 12 conversions without the MDAC on a shorter period reached 25 s but moved a sample's low threshold by 18 mV with 2 ns of tracking. With 5 ns of tracking and one warm-up conversion it takes about 38 s at ss_cold under load, against a share of 24 s.
 
 ## Whole stage
@@ -82,8 +90,9 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 - **TM1.a failed at the small units.** The band that takes a top plate out to its via left a 0.07 um jog against the PCell's inset top plate. The band now spans the plate's full width as one rectangle.
 - **LVS refused the schematic's wire loads.** cparasitic is an ideal element with nothing to draw. Once the core is drawn its wiring is extracted, so the sampler and bootstrap schematics carry no estimated wire loads.
 - **The first extracted stage run missed the residue by 1.9 mV at ss_cold.** A riser from each unit's top plate ran beside its own bottom-plate riser and past floating dummy units, so the summing node coupled 4.8 fF to s1p, 5.0 fF to s2p and 11.0 fF to fp. The top plates now meet in one strap above the row with one riser left of the ring, the dummies are tied to ground, and each bottom-plate switch sits under its plate net's riser. The couplings are now 1.10, 1.07 and 2.18 fF, the same for every unit within 0.03 fF.
-- **On the extracted core the boost is slow at ss_cold and VGS varies by 146.7 mV (vgs bench, extracted).** The bootstrap's 22 devices are spread along 100 um of the transistor row, and their inner nodes (z, c, gm) run on long channel tracks that couple 5 to 9 fF each to the top plate p. Those nodes are driven by 0.3 um to 2 um devices, so at ss_cold they no longer switch within the boost edge. On the schematic the same bench gives 10.7 mV. The fix is a compact bootstrap cell with its inner nodes wired locally, which is not drawn yet, so the VGS and precharge rows stand open on the extracted core. The SFDR row still holds there, at 78.7 dB at ss_cold and 91.4 dB or more elsewhere (CI run).
-- **The extracted stage misses the residue at ff_cold by 0.12 mV (1.12 mV, stage bench).** The error scatters by up to 1.15 mV about a straight-line fit of the 40 conversions, so it depends on the previous conversion rather than on the Cs to Cf ratio. It is not traced yet.
-- **The sub-ADC thresholds miss at ss_cold and ss_hot on the extracted core (subadc bench).** The bench tracks for 5 ns to keep its 80 runs short, and the extracted boost has not finished by then at the slow corners, so the plates stop short of VIN and most samples end at the edge of the bisection window. At tt the same bench gives |mean| + 3 sigma of 20.5 and 27.9 mV, and 26.2 and 31.5 mV at ff_cold (CI run). The compact bootstrap layout is the fix here too.
-- **With the extracted sampler, the operating points of ota_step (tt, ss_hot, ff_cold) and of the deadline bench (ss_cold) fail with timestep too small (CI run).** Both benches start from an operating point with the sampler's bootstraps in it, and the extracted core adds nodes that the operating point does not solve. On the schematic both benches pass at every corner. They need a defined start, as the subadc bench has, which is not built yet.
-- **The switch resistance reads 53.7 ohm at ss_hot with the extracted core (ron bench).** The replica's gate takes the lowest settled VGS of the transient, which the extracted core's slow boost lowers. It follows the VGS fix.
+- **On the extracted core the boost was slow at ss_cold and VGS varied by 146.7 mV (vgs bench, extracted).** The bootstrap's 22 devices were spread along 100 um of the transistor row, and every net had one channel track over its whole span, sorted by name. The inner nodes ran beside each other for tens of microns: z carried 45.7 fF (11.9 fF to tn, 9.1 fF to p), c 48.1 fF and gm 24.4 fF, driven by 0.3 um to 2 um devices. The script now orders the bootstrap as one group by a seeded search that shortens its inner nets (p, z and c weighted three times), packs the channel's tracks by span so short nets share a track, puts vg and p on their own tracks beside the last ground shield with an empty track above, and ties the substrate every 8 um instead of beside every NMOS. z is now 23.4 fF, c 26.2 fF, gm 7.0 fF and p 41.1 fF. dvgs_mv is 8.0 (ss_cold), 11.5 (tt), 12.9 (ss_hot) and 16.1 mV (ff_cold) on the extracted core (vgs bench), and the switch resistance at ss_hot is 37.5 ohm (ron bench, extracted).
+- **The extracted stage missed the residue at ff_cold, by 1.12 mV with the first layout and 1.60 mV with the compact one (stage bench).** The error followed the next level rather than the conversion's own: about -1.5 mV whenever a large positive residue was followed by a distant level. Each level stepped 0.1 ns after the clock rise, 0.3 ns before the next stage took the residue on the fall of p2e, and the step of up to 0.41 V on each input reached the output through the open sampling switches and the plate wiring (fp couples 2.3 fF to vinp on the extracted core), with no time for the loop to recover. The summing-node charge itself was conserved to 0.01 fC from the sampling instant to the end of p2. A DC input holds through its conversion's hold, so tools/staircase.py now steps each level 2 ns after the clock rises. The residue error is 0.271 mV at ff_cold and 0.241 mV at tt on the extracted core (stage bench, sim).
+- **The sub-ADC thresholds missed at ss_cold and ss_hot on the first extracted core (subadc bench).** The bench tracks for 5 ns to keep its 80 runs short, and the boost of the first layout had not finished by then at the slow corners, so the plates stopped short of VIN and most samples ended at the edge of the bisection window. With the compact bootstrap both rows hold there: err_high_mv spans -11 to -1 mV (sigma 3.7 mV) at ss_cold and -13 to -1 mV (sigma 4.3 mV) at ss_hot, and err_low_mv -1 to 13 mV (sigma 4.5 mV) and -17 to 15 mV (sigma 7.4 mV) (subadc bench, extracted, 20 samples a corner).
+- **With the extracted sampler, the operating points of ota_step (tt, ss_hot, ff_cold) and of the deadline bench (ss_cold) failed with timestep too small (CI run).** In ota_step it was the DC gain sweep, which solved the whole unpowered stage together with the open-loop copy of the OTA. Every stage source is now set to 0 V before the sweep and the copy has its own vcm source. The deadline bench starts from 0 V (uic) with its latches set by .ic. Both give figures at every corner: step_err_mv 0.0031 to 0.0135 mV, gain_min_db 76.36 dB at ss_cold, 2 of 2 forced and 0 select errors (ota_step and deadline benches, extracted).
+- **The precharge error on the extracted core is 25.9 (tt) to 43.5 mV (ss_cold) against 5 mV (vgs bench).** The wiring adds about 60 fF to vg, and the NMOS pair does not bring it to VIN between 0.35 and 0.55 V within the 1.1 ns of pre. At tt the error rises from 16 mV at 0.35 V to 26 mV at 0.5 V and is under 2.5 mV once the PMOS conducts. A 1.5 um dummy in place of the 1 um one (half the channel of xmtn) gave 42.9 and 25.4 mV, so channel charge is not the main part. A pre of about 2 ns (delay capacitors of 6 um in place of 3.6 um) gave 9.5 (ss_cold) and 10.4 mV (tt), but VGS then varied by 25.3 mV at tt against its 20 mV limit, so it was not kept. The row stands open.
+- **The switch resistance read 53.7 ohm at ss_hot with the first extracted core (ron bench).** The replica's gate takes the lowest settled VGS of the transient, which the slow boost lowered. With the compact bootstrap it reads 37.5 ohm.
