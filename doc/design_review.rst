@@ -7,9 +7,10 @@ findings were worked as hand estimates without simulation; L findings come from 
 run of the first cut. The fix, the test or run that answers the finding, and its result are kept
 in the table below.
 
-Figures are schematic unless they say extracted. "Full run" is ``signoff run`` on both
-configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/stage.toml BENCH
---corner C``. Open rows stand in signoff/pending.
+Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit
+c2d27b8, which runs ``signoff run`` on both configurations in signoff/; "sim" is ``signoff sim
+signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
+(doc/crossed_corners.md). Open rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -28,24 +29,29 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - PMOS gate driven inside the bootstrap (low in pre, on node P after), n-well on P. NMOS
        reaches the gate through the vdd-gated xmtg. pre ends before p1d.
      - vgs bench (vg_track_err_mv, precharge_err_mv); stress bench
-     - vg holds within 0.14 to 0.44 mV over the track at every corner, so the boost capacitor is
-       not drained. The precharge error is 9.8 to 17.3 mV against 5 mV: open. The stress rows
-       fail (L1).
+     - VGS varies by 8.6 to 10.8 mV over the input range at the end of tracking on the extracted
+       core, so the PMOS no longer drains the boost capacitor (vgs bench, CI run). The precharge
+       error is 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot) and 29.5 mV (ff_cold) against 5 mV: open.
+       The gate of the precharge devices stays within the supply on the extracted sampler at tt,
+       ss_hot and ff_cold (sampler_stress bench, CI run).
    * - DR2
      - Minimum-length switches near 0.6 V stop conducting at ss_cold.
      - high
      - Summing and comparator nodes reset to vrefn. D = 0 splits Cs between the references.
        Longer channels or transmission gates where 0.35 to 0.85 V must pass.
      - ron and ron_mdac benches; vgs bench at ss_cold
-     - Sampling switch 27.5 ohm at mid-range at ss_hot on the schematic (sim) and 53.7 ohm with the extracted core's lower VGS (ron bench, CI run): open. Flip gate 948 ohm, output reset
-       2.7 kohm, reference switches 497 and 325 ohm at ss_cold. The precharge gate is still too
-       slow at ss_cold near 0.55 V (DR1).
+     - Sampling switch 29.2 ohm at mid-range at ss_hot on the extracted core (ron bench, CI run),
+       and 14.5 to 31.1 ohm at the six crossed corners. Flip gate 948 ohm, output reset 2.7 kohm,
+       reference switches 497 and 325 ohm at ss_cold. The precharge gate is still too slow near 0.55
+       V (DR1).
    * - DR3
      - One sampling switch per half shorted the output to a reference in every p2.
      - high
      - One switch per separately switched plate group, all on the half's boosted gate.
      - stage bench; sampler bench
-     - See Residue error 0.79 (tt), 0.54 (ss_cold), 0.54 (ss_hot) and 1.12 mV (ff_cold) on the extracted core, 0 code errors at every corner (stage bench, CI run); ff_cold is open.. The stage bench does not print the reference currents over p2.
+     - Residue error 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot) and 0.281 mV (ff_cold) on the
+       extracted core, 0 code errors at every corner (stage bench, CI run). The stage bench does not
+       print the reference currents over p2.
    * - DR4
      - Reading the held value on floating plates gives a false spur near -66 dB.
      - medium
@@ -60,7 +66,8 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - Phase margin of 65 degrees by design, GBW of 200 MHz at ss_hot, 72 dB over the swing at
        ss_cold.
      - ota_step bench (settling every corner, dc_gain at ss_cold)
-     - gain_min_db is 76.4 dB and step_err_mv 0.0026 mV at ss_cold (ota_step bench, CI run). With the extracted sampler the bench's operating point fails at tt, ss_hot and ff_cold, so the settling row has no figure there: open.
+     - gain_min_db is 76.4 dB at ss_cold and step_err_mv 0.0205 mV or less at every corner (ota_step
+       bench, CI run, extracted sampler).
    * - DR6
      - A fixed reference-select delay switched on the previous D at ss_cold.
      - high
@@ -68,7 +75,9 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
        MDAC and dh, dl.
      - stage bench (points 20, 5, 1 and 0.1 mV either side of each threshold); deadline bench
        (rows deadline_forced and select_agreement)
-     - deadline_forced is 2 of 2 and select_errors 0 at tt, ss_hot and ff_cold (deadline bench, CI run), and at every corner on the schematic (sim). With the extracted sampler the ss_cold run's operating point fails, so both rows are open there. code_errors is 0 of 40 at every corner in the stage bench, the 1 mV and 0.1 mV points included.
+     - deadline_forced is 2 of 2 and select_errors 0 at every corner (deadline bench, CI run,
+       extracted sampler) and at the six crossed corners. code_errors is 0 of 40 at every corner in
+       the stage bench, the 1 mV and 0.1 mV points included.
    * - DR7
      - The loop bench had no DC operating point for the summing and CMFB nodes.
      - medium
@@ -77,7 +86,8 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - ota_loop bench, now loaded by the stage's own cells
      - The summing nodes sit at 0.350 to 0.353 V and the outputs at 0.601 to 0.606 V in the
        operating point, against 0.337 to 0.342 V and 0.596 to 0.600 V at the end of p2 in the
-       startup bench. Phase margins 67.0 to 75.6 degrees differential and 70.3 to 76.8 degrees common-mode (ota_loop bench, CI run, with the extracted sampler).
+       startup bench. Phase margins 67.5 to 76.4 degrees differential and 70.5 to 77.0 degrees
+       common-mode (ota_loop bench, CI run, with the extracted sampler).
    * - DR8
      - The model could not agree within 0.3 mV with noise, offsets and injection left out.
      - medium
@@ -91,22 +101,30 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - Refresh equal to sense (100 fF), and settling defined on output common mode and tail
        current.
      - startup bench, every corner
-     - settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup bench, CI run).
+     - settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
+       against vcm and the designed 80 uA tail (startup bench, CI run). At the crossed corners
+       ff_hot_low and ff_cold_wcs the common mode settles 5.6 and 5.2 mV above vcm, so the row
+       misses there: listed (crossed_corners).
    * - DR10
      - CI would have taken about 175 minutes on 8 cores.
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 381 bench-minutes in the clean-clone CI run, over the 200 of the plan: stage 95, sampler 80, subadc 76, stress 42, vgs 28 (tools/bench_minutes.py). The first cut took about 316 with fewer parts. Open (signoff/pending, ci_time).
+     - 360 bench-minutes in the clean-clone CI run, over the 200 of the plan: subadc 87, sampler 83,
+       stage 80, stress 42, startup 23, vgs 22 (tools/bench_minutes.py). Open (signoff/pending,
+       ci_time).
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
      - Power-up ramp with a 0.55 V tone, terminals from the run's own netlist, probed nodes
        labelled in the layout, and a planted fault in the drawn core.
      - stress bench; sampler_stress bench on the extracted core; planted layout fault
-     - The benches read every MOS of their own netlists, the extracted core's included. Both
-       stress rows still fail (L1), so the planted layout fault has no passing row to turn into a
-       failing one yet: open.
+     - The benches read every MOS of their own netlists, the extracted core's included. The drawn
+       sampler alone reads 40.2 to 48.8 mV at tt, ss_hot and ff_cold and 51.7 mV at ss_cold, where
+       the sampling switches' gate passes VIN + 0.3 V with the over-range tone (sampler_stress
+       bench, CI run). The row therefore fails without the planted layout fault, which signoff
+       reports as unable to catch anything: open. With the fault the pull-down NMOS carries about
+       vdd + VIN gate to drain (767 mV on the schematic at ff_cold).
    * - DR12
      - Capacitor mismatch was not in any budget.
      - low
@@ -120,36 +138,42 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - Output phase p2e falls before p2 at every corner and is the next stage's sampling edge.
        The residue is read on the next-stage load after that edge.
      - stage bench (p2e_lead row, residue held by the next-stage load)
-     - p2e leads p2 by 0.38 ns at ff_cold and 0.60 to 0.99 ns elsewhere (stage bench, CI run).
+     - p2e leads p2 by 0.38 ns at ff_cold and 0.60 to 1.01 ns elsewhere (stage bench, CI run), and
+       by 0.41 ns or more at the crossed corners.
    * - R3.1
      - The CI table could not hold with the benches as described (about 310 bench-minutes).
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 381 bench-minutes in the clean-clone CI run, over the 200 of the plan: stage 95, sampler 80, subadc 76, stress 42, vgs 28 (tools/bench_minutes.py). The first cut took about 316 with fewer parts. Open (signoff/pending, ci_time).
+     - 360 bench-minutes in the clean-clone CI run, over the 200 of the plan: subadc 87, sampler 83,
+       stage 80, stress 42, startup 23, vgs 22 (tools/bench_minutes.py). Open (signoff/pending,
+       ci_time).
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
      - high
      - Every floating n-well follows the higher of the nodes its p+ diffusions touch.
      - stress bench over the power-up ramp, worst three devices named
-     - Open: the well switch is not built, and xmtp's well on P is 335 mV forward at 373 ns at
-       ss_cold.
+     - Open: the well switch is not built. The charger PMOS's well on P is 483 to 664 mV forward
+       during the supply ramp, because P lags vdd (stress bench, CI run).
    * - R3.3
      - The VGS budget left out the terms that broke the first cut.
      - high
      - VGS split into precharge error, boost step, droop and an extraction allowance, each
        printed by the vgs bench.
      - vgs bench at every corner, on the extracted core
-     - On the extracted core dvgs_mv is 29.2 (tt), 146.7 (ss_cold), 12.1 (ss_hot) and 28.7 mV (ff_cold) and the precharge error 37.9 to 67.3 mV, both open (vgs bench, CI run). The schematic gives 10.7 to 16.8 mV and 9.8 to 17.3 mV (vgs bench, sim). The part that grows is the boost step, 34 mV at tt and 610 mV at ss_cold, where the boost has not finished by the end of tracking: the bootstrap's inner nodes run on long tracks in the drawn core.
+     - On the extracted core dvgs_mv is 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot) and 10.8 mV (ff_cold)
+       (vgs bench, CI run), after the bootstrap was drawn as one compact group with its inner nets
+       on short tracks. The precharge error, 27.8 to 52.0 mV, stays open (DR1).
    * - R3.4
      - Layout wiring can unbalance Cs and Cf by more than the residue budget.
      - high
      - Every Cs and Cf unit sees the same wiring; the summing node leaves the MDAC row through one
        strap above it, with no plate riser under it.
      - residue row on the extracted core; the extracted coupling of the summing node
-     - In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF
-       to fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit
-       gave 4.8, 5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.79 (tt), 0.54 (ss_cold), 0.54 (ss_hot) and 1.12 mV (ff_cold) on the extracted core, 0 code errors at every corner (stage bench, CI run); ff_cold is open.
+     - In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
+       fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit gave 4.8,
+       5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.251 to 0.281 mV on the
+       extracted core, 0 code errors at every corner (stage bench, CI run).
    * - R3.5
      - The start-up row could never fail.
      - high
@@ -157,7 +181,9 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
        value over at least 2000 ns past the ramp, and prints the run's length when it never
        settles.
      - startup bench; tests/test_startup.py (a slowly decaying common mode must fail)
-     - The tests pass, the decaying case among them. settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup bench, CI run).
+     - The tests pass, the decaying case among them. settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5
+       (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup
+       bench, CI run).
    * - L1
      - Both stress rows 316 to 418 mV at every corner; 280 to 350 of 471 MOS over 50 mV.
      - high
@@ -165,13 +191,19 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
        tapered drivers, threshold switches that hold past p2, the bootstrap on the topology of
        Eo et al., Fig. 4.
      - stress bench, every corner, worst three devices and a count by block
-     - excess_mv is 273.6 to 328.8 mV and forward_mv 289.6 to 424.9 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the first cut. At ss_cold 52 of 535 devices pass 50 mV on the oxide row and 91 on the junction row, where the first cut had 280 to 350 of 471 on either: the sampler with its bootstraps 44 and 68, the OTA 0 and 6, the MDAC 4 and 8, the clock generator 4 and 5, the next-stage load 0 and 4, the sub-ADC none. Open.
+     - excess_mv is 53.6 (tt), 65.7 (ss_cold), 57.4 (ss_hot) and 62.8 mV (ff_cold), and forward_mv
+       482.6 to 664.2 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
+       first cut. At ss_cold 3 of 546 devices pass 50 mV on the oxide row (the pre driver and the
+       two devices on pre, kicked past the rail) and 61 on the junction row: the sampler 50 (the
+       charger's well on P during the ramp), the OTA 2, the MDAC 2, the clock generator 3, the
+       next-stage load 4. Open.
    * - L2
      - VGS variation 27.6 mV at ss_hot; precharge error 15.6 mV at ss_cold.
      - high
      - New bootstrap, 1.8 pF boost capacitor, smaller devices on the boosted nodes.
      - vgs bench, every corner
-     - On the extracted core dvgs_mv is 29.2 (tt), 146.7 (ss_cold), 12.1 (ss_hot) and 28.7 mV (ff_cold) and the precharge error 37.9 to 67.3 mV, both open (vgs bench, CI run). The schematic gives 10.7 to 16.8 mV and 9.8 to 17.3 mV (vgs bench, sim). The part that grows is the boost step, 34 mV at tt and 610 mV at ss_cold, where the boost has not finished by the end of tracking: the bootstrap's inner nodes run on long tracks in the drawn core.
+     - On the extracted core dvgs_mv is 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot) and 10.8 mV (ff_cold)
+       (vgs bench, CI run). The precharge error is 27.8 to 52.0 mV, open (DR1).
    * - L3
      - The vgs bench loaded the plates with ideal switches.
      - medium
@@ -183,13 +215,15 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - high
      - The three benches instantiate sampler, mdac, next_stage and clockgen.
      - ota_loop, ota_step, startup
-     - Phase margins 67.0 to 75.6 degrees differential and 70.3 to 76.8 degrees common-mode (ota_loop bench, CI run, with the extracted sampler).
+     - Phase margins 67.5 to 76.4 degrees differential and 70.5 to 77.0 degrees common-mode
+       (ota_loop bench, CI run, with the extracted sampler).
    * - L5
      - settle_ns was measured against its own last sample.
      - high
      - measure/startup.py against vcm and the designed 80 uA tail.
      - tests/test_startup.py; startup bench
-     - settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup bench, CI run).
+     - settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
+       against vcm and the designed 80 uA tail (startup bench, CI run).
    * - L6
      - The staircase rose about 16 mV a conversion, so no conversion started from a distant
        residue.
@@ -197,20 +231,25 @@ configurations in signoff/ as .ci/run runs it; "sim" is ``signoff sim signoff/st
      - 40 levels in a fixed scrambled order (every seventh level of the sorted list), so the
        residue jumps by 0.28 V at least and 0.42 V on average.
      - stage bench, every corner
-     - Residue error 0.79 (tt), 0.54 (ss_cold), 0.54 (ss_hot) and 1.12 mV (ff_cold) on the extracted core, 0 code errors at every corner (stage bench, CI run); ff_cold is open.
+     - Residue error 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot) and 0.281 mV (ff_cold) on the
+       extracted core, 0 code errors at every corner (stage bench, CI run). Each level now steps 2
+       ns after the clock rises, once the next stage has taken the previous residue; a step 0.3 ns
+       before that edge had cost up to 1.6 mV.
    * - L7
      - One subadc mismatch run stopped with timestep too small, so the threshold rows had no
        figure.
      - high
      - The decision latches start from .ic and one warm-up conversion runs first.
      - subadc bench, 80 runs
-     - All 80 runs finish, and the bench starts from a converged operating point. |mean| + 3 sigma is 20.5 and 27.9 mV at tt and 26.2 and 31.5 mV at ff_cold (CI run). At ss_cold and ss_hot the extracted core's slow boost leaves the plates short of VIN within the bench's 5 ns of tracking, and most samples end at the window's edge: open.
+     - All 80 runs finish. |mean| + 3 sigma is at most 40.5 mV (+VREF/4) and 36.1 mV (-VREF/4), both
+       at ff_cold, against 60 mV (subadc bench, CI run, extracted sampler).
    * - L8
      - No run had driven a comparator to its deadline.
      - medium
      - Deadline bench with both inputs of each comparator on one node.
      - deadline bench (rows deadline_forced, select_agreement)
-     - deadline_forced is 2 of 2 and select_errors 0 at tt, ss_hot and ff_cold (deadline bench, CI run), and at every corner on the schematic (sim). With the extracted sampler the ss_cold run's operating point fails, so both rows are open there. code_errors is 0 of 40 at every corner in the stage bench, the 1 mV and 0.1 mV points included.
+     - deadline_forced is 2 of 2 and select_errors 0 at every corner (deadline bench, CI run,
+       extracted sampler) and at the six crossed corners.
    * - L9
      - doc/ and docs/ both existed and the review was kept twice.
      - low

@@ -2,7 +2,7 @@
 
 amendedsamplestage is the first stage of a 10-bit, 20 MS/s pipelined ADC for a radio receive baseband, in IHP SG13G2 with 1.2 V sg13_lv devices. It has no front sample-and-hold. A constant-resistance bootstrapped switch samples the 1.0 Vpp differential input onto the MDAC and sub-ADC capacitors at once. The stage resolves 1.5 bits (D = -1, 0, +1 at -VREF/4 and +VREF/4, VREF = 0.5 V) and passes the residue 2 VIN - D VREF to the next stage.
 
-The bootstrap is the Abo-Gray switch with the precharge gate of Eo et al., "A 1.8 V 40-MS/sec 10-bit 0.18-um CMOS Pipelined ADC using a Bootstrapped Switch with Constant Resistance", Section II.C and Fig. 4. A transmission gate, fired by the short pulse pre, sets the sampling gate to VIN before p1d connects the boost capacitor, so the charge shared with the gate parasitic no longer depends on VIN. One boosted gate per half drives every sampling switch of that half, MDAC and sub-ADC alike, so their tracking time constants match.
+The bootstrap is the Abo-Gray switch with the precharge gate of Eo et al., "A 1.8 V 40-MS/sec 10-bit 0.18-um CMOS Pipelined ADC using a Bootstrapped Switch with Constant Resistance", Section II.C and Fig. 4. A transmission gate, fired by the short pulse pre, sets the sampling gate to VIN before p1d connects the boost capacitor, so the charge shared with the gate parasitic no longer depends on VIN. A PMOS gated by the boosted gate refills the boost capacitor while the switch is off, and the gate is pulled down through a vdd-gated NMOS into the capacitor's bottom plate, so in normal operation no device of the bootstrap carries more than the supply. One boosted gate per half drives every sampling switch of that half, MDAC and sub-ADC alike, so their tracking time constants match.
 
 ```
             clk
@@ -24,22 +24,22 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of the committed project, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit c2d27b8, the last to change a cell, bench or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Sampler SFDR, 9.6875 MHz tone, 64 samples | at least 66 dB, every corner | 102.0 (tt), 78.7 (ss_cold), 91.4 (ss_hot), 102.1 dB (ff_cold) | extracted | sampler bench, CI run |
-| Sampler SFDR at tt (stretch) | at least 72 dB | 102.0 dB | extracted | sampler bench, CI run |
-| Switch VGS variation over the input range | at most 20 mV (stretch 10 mV), every corner | 29.2 (tt), 146.7 (ss_cold), 12.1 (ss_hot), 28.7 mV (ff_cold), open; 10.7 to 16.8 mV on the schematic | extracted | vgs bench, CI run; schematic by sim |
-| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.79 (tt), 0.54 (ss_cold), 0.54 (ss_hot), 1.12 mV (ff_cold), open | extracted | stage bench, CI run |
+| Sampler SFDR, 9.6875 MHz tone, 64 samples | at least 66 dB, every corner | 102.5 (tt), 98.1 (ss_cold), 95.9 (ss_hot), 109.0 dB (ff_cold) | extracted | sampler bench, CI run |
+| Sampler SFDR at tt (stretch) | at least 72 dB | 102.5 dB | extracted | sampler bench, CI run |
+| Switch VGS variation over the input range | at most 20 mV, every corner | 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot), 10.8 mV (ff_cold); the 10 mV stretch misses at ff_cold | extracted | vgs bench, CI run |
+| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot), 0.281 mV (ff_cold) | extracted | stage bench, CI run |
 | Conversions missing the ideal code by more than 1 LSB | 0, every corner | 0 of 40 at every corner | extracted | stage bench, CI run |
-| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | 20.5 and 27.9 mV (tt), 26.2 and 31.5 mV (ff_cold); at ss_cold and ss_hot the samples end at the bisection window's edge, open | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
-| Differential and common-mode phase margin | at least 55 degrees, every corner | 67.0 to 75.6 and 70.3 to 76.8 degrees | extracted sampler, schematic OTA | ota_loop bench, CI run |
-| OTA bias and CMFB start-up | at most 2000 ns, every corner | 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot), 150.3 ns (ff_cold) | extracted | startup bench, CI run |
-| Power | at most 1.4 mW at tt | 0.73 mW (0.83 mW at ff_cold) | extracted | stage bench, CI run |
-| Oxide stress over the supply | at most 50 mV, every corner | 273.6 (tt), 328.8 (ss_cold), 302.7 (ss_hot), 297.4 mV (ff_cold), open | extracted | stress bench, CI run |
-| Junction forward bias | at most 50 mV, every corner | 337.6 (tt), 424.9 (ss_cold), 361.9 (ss_hot), 289.6 mV (ff_cold), open | extracted | stress bench, CI run |
-| Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 299.3 to 313.8 mV, open | extracted | sampler_stress bench, CI run |
+| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | worst 40.5 mV (+VREF/4) and 36.1 mV (-VREF/4), both at ff_cold | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
+| Differential and common-mode phase margin | at least 55 degrees, every corner | 67.5 to 76.4 and 70.5 to 77.0 degrees | extracted sampler, schematic OTA | ota_loop bench, CI run |
+| OTA bias and CMFB start-up | at most 2000 ns, every corner | 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot), 150.3 ns (ff_cold) | extracted | startup bench, CI run |
+| Power | at most 1.4 mW at tt | 0.73 mW | extracted | stage bench, CI run |
+| Oxide stress over the supply | at most 50 mV, every corner | 53.6 (tt), 65.7 (ss_cold), 57.4 (ss_hot), 62.8 mV (ff_cold), open | extracted | stress bench, CI run |
+| Junction forward bias | at most 50 mV, every corner | 539.5 (tt), 664.2 (ss_cold), 563.1 (ss_hot), 482.6 mV (ff_cold), open | extracted | stress bench, CI run |
+| Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot), 41.1 mV (ff_cold); ss_cold open | extracted | sampler_stress bench, CI run |
 | DRC and LVS of the drawn sampler | 0 errors, match | 0 errors, match | layout | signoff/sampler.toml, CI run |
 | SNDR with an ideal 9-bit back end | at least 56 dB, model | not built yet | | |
 | Model against transistors | at most 0.3 mV | not built yet | | |
@@ -49,15 +49,17 @@ The project adds rows of its own for the budgets and orderings that these rest o
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | Non-overlap of p1 and p2 | at least 0.4 ns | 0.54 ns (ff_cold) to 1.97 ns | stage bench, CI run |
-| p1e falls before p1 | at least 0.1 ns | 0.37 ns (ff_cold) to 1.09 ns | stage bench, CI run |
+| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.16 ns | stage bench, CI run |
 | p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.01 ns | stage bench, CI run |
-| pre ends before p1d rises | at least 0.1 ns | 0.13 ns (ff_cold) to 0.38 ns | stage bench, CI run |
-| Boosted gate against VIN before p1d | at most 5 mV | 43.4 (tt), 67.3 (ss_cold), 37.9 (ss_hot), 45.2 mV (ff_cold), open; 9.8 to 17.3 mV on the schematic | vgs bench, CI run |
-| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 53.7 ohm with the extracted core's VGS, open; 27.5 ohm on the schematic | ron bench, CI run; schematic by sim |
-| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0026 mV (ss_cold); at tt, ss_hot and ff_cold the run's operating point fails with the extracted sampler, open | ota_step bench, CI run |
+| pre ends before p1d rises | at least 0.1 ns | 0.21 ns (ff_cold) to 0.63 ns | stage bench, CI run |
+| Boosted gate against VIN before p1d | at most 5 mV | 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot), 29.5 mV (ff_cold), open | vgs bench, CI run |
+| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.2 ohm | ron bench, CI run |
+| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0205 mV (ss_hot) or less | ota_step bench, CI run |
 | OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.4 dB | ota_step bench, CI run |
-| Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at tt, ss_hot and ff_cold; the ss_cold run's operating point fails with the extracted sampler, open | deadline bench, CI run |
-| Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at tt, ss_hot and ff_cold; no figure at ss_cold, open | deadline bench, CI run |
+| Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at every corner | deadline bench, CI run |
+| Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at every corner | deadline bench, CI run |
+
+At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md).
 
 ## Ports
 
@@ -94,7 +96,7 @@ The project needs:
 
 ## Layout
 
-layout/sampler.py draws the sampler from cells/sampler.spice and cells/bootstrap.spice, so the drawn core and the schematic cannot drift apart. Each transistor is the kit's PCell, made one at a time by layout/pcells.py through $PYTHON_EXE, with a gate bar, source and drain straps and its own body tap. The halves are mirror images. Transistors sit in one row with the bootstrap devices on the boosted nodes next to the sampling switches, and every net has one Metal4 track in a channel above them. The capacitors sit above the channel: the boost capacitors, then the MDAC units (Cs, Cf, Cf, Cs, common centroid) in a ring of dummy units tied to ground, then the sub-ADC units. The summing node leaves the MDAC row through one TopMetal1 strap above it, so every Cs and Cf unit sees the same wiring, and ground lines shield the summing and comparator nodes in the channel.
+layout/sampler.py draws the sampler from cells/sampler.spice and cells/bootstrap.spice, so the drawn core and the schematic cannot drift apart. Each transistor is the kit's PCell, made one at a time by layout/pcells.py through $PYTHON_EXE, with a gate bar and source and drain straps. PMOS devices carry their own well tap, and NMOS devices share a substrate tie every 8 um. The halves are mirror images. Transistors sit in one row: each bootstrap as one group, ordered by a seeded search for the shortest inner nets, then the sampling switches and the bottom-plate switches under their plate nets. Nets run on Metal4 tracks in a channel above the row. Tracks are packed by span, so short inner nets share a track, the boosted gate and the boost capacitor's top plate run beside a ground shield, and every phase has an empty track on either side. The capacitors sit above the channel: the boost capacitors, then the MDAC units (Cs, Cf, Cf, Cs, common centroid) in a ring of dummy units tied to ground, then the sub-ADC units. The summing node leaves the MDAC row through one TopMetal1 strap above it, so every Cs and Cf unit sees the same wiring, and ground lines shield the summing and comparator nodes in the channel.
 
 ![The drawn sampler](doc/sampler_layout.png)
 
@@ -106,20 +108,20 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 
 | Bench | Prints | Minutes a run in the CI run (tt, ss_cold, ss_hot, ff_cold) | In all |
 |---|---|---|---|
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 23.3, 25.9, 23.6, 22.1 | 95 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 20.2, 19.8, 19.5, 20.7 | 80 |
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 1.4, 0.9, 1.1, 1.1 a sample | 76 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 10.7, 10.4, 9.7, 11.0 | 42 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv, plates loaded by the mdac and subadc cells | 7.0, 7.0, 7.0, 6.7 | 28 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 5.3, 5.5, 5.6, 5.3 | 22 |
-| ota_step | step_err_mv, gain_min_db | 5.4, 2.8, 5.4, 5.4 | 19 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.6, 3.3, 3.2, 4.0 | 14 |
-| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 2.6 | 3 |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.6, 0.3, 0.5, 0.7 | 2 |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.3, 0.2, 0.3, 0.3 | 1 |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 1.6, 1.2, 1.2, 1.3 a sample | 87 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 21.8, 21.2, 20.3, 19.8 | 83 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 19.5, 21.2, 21.2, 18.2 | 80 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 11.0, 10.6, 9.6, 10.9 | 42 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 5.7, 6.3, 5.8, 5.6 | 23 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 5.3, 5.5, 5.4, 5.5 | 22 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 2.8, 2.6, 2.6, 3.0 | 11 |
+| ota_step | step_err_mv, gain_min_db | 1.6, 1.8, 1.7, 1.6 | 7 |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.6, 0.6, 0.5, 0.7 | 2 |
+| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.4 | 1 |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.2, 0.2, 0.2, 0.2 | 1 |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
 
-The benches took 381 bench-minutes in the CI run, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 360 bench-minutes in the CI run, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The crossed-corner runs shared the machine during that run. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 

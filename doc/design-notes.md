@@ -48,7 +48,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The bootstrap passed the supply by 300 to 570 mV (sampler_stress bench, schematic).** xmgd carried vg - gm across drain and source: about VIN plus a threshold while boosted, and up to vin + vdd at the end of p1, when xmpd pulled gm to vss while vg was still high. The doubler's gates sat just above vdd while both channel ends were at vdd, which the rule counts as depletion. The doubler and its NMOS charger are gone, and a PMOS from vdd to p, gated by vg with its well on p, refills the boost capacitor while vg is low. xmpd now discharges gm into q instead of vss, and a slow PMOS on p1db holds gm at vdd during the track, so xmgd never carries more than the boost. cm and tn had the same static fault on xmcg and xmtg (127 and 61.5 mV at ss_cold), so they are held at vdd in the same way, each with 7 fF against the clock kicks and a dummy on cm.
 - **vg then had to come down with p at the end of p1.** q falls through xmq (6 um) against 800 fF on q while vg follows p through xmt (3 um), which keeps vg - q within vdd. Larger ratios gave 52 to 133 mV. With 500 fF and a 4 um xmq, the boost settled faster but the q dip at p1d left 49.8 mV at ff_cold, so the larger capacitor was kept. The path from vin through xmic and xmin into q is cut within about 1 ns as vg falls.
 - **A clock-gated NMOS lifting c after pre (766 to 794 mV) and an NMOS follower on gm (299.5 mV) were tried and dropped.** The first saw p1d fall under a boosted source, and the second's drain at vdd met the gate-to-bulk check while vg was between vdd and vdd + 0.3 V.
-- **The sampling switches still pass the supply at ss_cold with the over-range tone (sampler_stress bench, 57.6 mV on the schematic).** As vg rises from VIN at p1d, and again as it falls at the end of p1, it passes VIN + 0.3 V while the channel sits at VIN and is not yet inverted, so the rule counts the gate-to-bulk voltage. At 1.08 V that exceeds vdd + 50 mV whenever VIN is above about 0.83 V, and the tone reaches 0.84 V at the node. No change to the bootstrap removes this, since any NMOS switch whose gate moves from VIN to VIN + vdd passes through that state. The row stands open at ss_cold.
+- **The sampling switches still pass the supply at ss_cold with the over-range tone (sampler_stress bench, 57.6 mV on the schematic).** As vg rises from VIN at p1d, and again as it falls at the end of p1, it passes VIN + 0.3 V while the channel sits at VIN and is not yet inverted, so the rule counts the gate-to-bulk voltage. At 1.08 V that exceeds vdd + 50 mV whenever VIN is above about 0.83 V, and the tone reaches 0.84 V at the node. No change to the bootstrap removes this, since any NMOS switch whose gate moves from VIN to VIN + vdd passes through that state. On the extracted core the drawn sampler reads 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot) and 41.1 mV (ff_cold) (sampler_stress bench, CI run), so the row stands open at ss_cold, and the planted layout fault, which needs the row to pass first, cannot be caught yet.
 - **The n-well on p is forward-biased during the supply ramp (476 to 737 mV, stress bench, schematic).** p lags vdd on the ramp, so the vdd diffusion of the charger PMOS forward-biases the well. The well switch that follows the higher of p and VIN is not built yet.
 - **The sampler bench ran past 13 minutes a corner with 128 samples.** The record is now 64 samples with 31 cycles (9.6875 MHz) and two warm-up conversions. A 250 ps print step saved only about 10 percent, so the step stays at 100 ps.
 
@@ -94,5 +94,10 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 - **The extracted stage missed the residue at ff_cold, by 1.12 mV with the first layout and 1.60 mV with the compact one (stage bench).** The error followed the next level rather than the conversion's own: about -1.5 mV whenever a large positive residue was followed by a distant level. Each level stepped 0.1 ns after the clock rise, 0.3 ns before the next stage took the residue on the fall of p2e, and the step of up to 0.41 V on each input reached the output through the open sampling switches and the plate wiring (fp couples 2.3 fF to vinp on the extracted core), with no time for the loop to recover. The summing-node charge itself was conserved to 0.01 fC from the sampling instant to the end of p2. A DC input holds through its conversion's hold, so tools/staircase.py now steps each level 2 ns after the clock rises. The residue error is 0.271 mV at ff_cold and 0.241 mV at tt on the extracted core (stage bench, sim).
 - **The sub-ADC thresholds missed at ss_cold and ss_hot on the first extracted core (subadc bench).** The bench tracks for 5 ns to keep its 80 runs short, and the boost of the first layout had not finished by then at the slow corners, so the plates stopped short of VIN and most samples ended at the edge of the bisection window. With the compact bootstrap both rows hold there: err_high_mv spans -11 to -1 mV (sigma 3.7 mV) at ss_cold and -13 to -1 mV (sigma 4.3 mV) at ss_hot, and err_low_mv -1 to 13 mV (sigma 4.5 mV) and -17 to 15 mV (sigma 7.4 mV) (subadc bench, extracted, 20 samples a corner).
 - **With the extracted sampler, the operating points of ota_step (tt, ss_hot, ff_cold) and of the deadline bench (ss_cold) failed with timestep too small (CI run).** In ota_step it was the DC gain sweep, which solved the whole unpowered stage together with the open-loop copy of the OTA. Every stage source is now set to 0 V before the sweep and the copy has its own vcm source. The deadline bench starts from 0 V (uic) with its latches set by .ic. Both give figures at every corner: step_err_mv 0.0031 to 0.0135 mV, gain_min_db 76.36 dB at ss_cold, 2 of 2 forced and 0 select errors (ota_step and deadline benches, extracted).
-- **The precharge error on the extracted core is 25.9 (tt) to 43.5 mV (ss_cold) against 5 mV (vgs bench).** The wiring adds about 60 fF to vg, and the NMOS pair does not bring it to VIN between 0.35 and 0.55 V within the 1.1 ns of pre. At tt the error rises from 16 mV at 0.35 V to 26 mV at 0.5 V and is under 2.5 mV once the PMOS conducts. A 1.5 um dummy in place of the 1 um one (half the channel of xmtn) gave 42.9 and 25.4 mV, so channel charge is not the main part. A pre of about 2 ns (delay capacitors of 6 um in place of 3.6 um) gave 9.5 (ss_cold) and 10.4 mV (tt), but VGS then varied by 25.3 mV at tt against its 20 mV limit, so it was not kept. The row stands open.
+- **On the compact core the phases kicked each other and the bootstrap's node c (sampler_stress bench, extracted).** Every phase runs the whole half on its own track, and packing had put them side by side: pre coupled 38 fF to p1e and 36 fF to preb, p1d 31 fF to p1b, and c 6.2 fF to p1e and 6.1 fF to pre. With p1, pre and p1e rising together, c was lifted about 0.18 V above p, and the precharge PMOS saw 181 to 190 mV past the supply between gate and drain. Each phase now has an empty track on either side, and the vdd track separates the phases from the packed inner nets. The phase-to-phase couplings are 5.6 to 10.9 fF and c no longer couples to any phase.
+- **The precharge error on the extracted core was 25.9 (tt) to 43.5 mV (ss_cold) against 5 mV with the first bootstrap, and is 27.8 (tt) to 52.0 mV (ss_cold) with the present one (vgs bench, CI run).** The wiring adds about 60 fF to vg, and the NMOS pair does not bring it to VIN between 0.35 and 0.55 V within the 1.1 ns of pre. At tt the error rises from 16 mV at 0.35 V to 26 mV at 0.5 V and is under 2.5 mV once the PMOS conducts. A 1.5 um dummy in place of the 1 um one (half the channel of xmtn) gave 42.9 and 25.4 mV, so channel charge is not the main part. A pre of about 2 ns (delay capacitors of 6 um in place of 3.6 um) gave 9.5 (ss_cold) and 10.4 mV (tt), but VGS then varied by 25.3 mV at tt against its 20 mV limit, so it was not kept. The row stands open.
 - **The switch resistance read 53.7 ohm at ss_hot with the first extracted core (ron bench).** The replica's gate takes the lowest settled VGS of the transient, which the slow boost lowered. With the compact bootstrap it reads 37.5 ohm.
+
+## CI time
+
+- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone run of c2d27b8 took 360 bench-minutes, so the line stands open.
