@@ -81,7 +81,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
 
 ## Layout of the sampler
 
-The sampler is drawn by layout/sampler.py from its own schematic: each MOS is the kit's PCell with a gate bar, source and drain straps and a body tap, each capacitor is a cap_cmim PCell with two risers, and every net has one Metal4 track in a channel between the MOS row and the capacitors. Metal3 risers come up from the transistors and Metal5 risers down from the plates, so the two never meet.
+The sampler is drawn by layout/sampler.py from its own schematic: each MOS is the kit's PCell with a gate bar and source and drain straps (a PMOS with its well tap, an NMOS with a substrate tie every 8 um), each capacitor is a cap_cmim PCell with two risers, and the nets run on Metal4 tracks in a channel between the MOS row and the capacitors. Metal3 risers come up from the transistors and Metal5 risers down from the plates, so the two never meet.
 
 - **NBL.a failed beside every PMOS well tap.** The kit's ntap1 PCell carries its own nBuLay patch, and the deck also derives nBuLay from any NWell wide enough, so the two left slivers under 1 um. The script drops the tap's patch; the derived layer alone is clean.
 - **V1.c1 failed at every Via1 on a single strip.** One source or drain strip is 0.16 um wide, narrower than a via. Every Via1 now sits on a 0.30 um Metal1 pad.
@@ -100,4 +100,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 
 ## CI time
 
-- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone run of c2d27b8 took 360 bench-minutes, so the line stands open.
+- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone run of c2d27b8 took 360 bench-minutes with the crossed corners sharing the machine, and that of a12b4af 337 bench-minutes on its own, so the line stands open.
