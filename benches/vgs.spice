@@ -56,8 +56,7 @@ xsub chp chn clp cln uap ubp uan ubn vrefp vrefn p1 p1b p2 p2b pc pcb
 .save v(vinp) v(vinn) v(xsamp.vgp) v(xsamp.vgn) v(p1db) v(vdd)
 .save v(p1) v(p1e) v(pre) v(p1d) v(p2) v(p2e) v(pc)
 * Trapezoidal integration takes about a quarter less time than gear here, and
-* left the worst residue error at ff_cold at 0.271 mV and moved dvgs_mv at tt
-* by 0.05 mV.
+* moved dvgs_mv at tt by 0.05 mV.
 .options method=trap
 .tran 100p 635n uic
 

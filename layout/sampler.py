@@ -399,6 +399,12 @@ def spread(order, width, fixed, weight):
     return sum(weight[net] * (high - low) for net, (low, high) in spans.items())
 
 
+def boosted_gate(devices):
+    """The net that every sampling switch of a half takes as its gate."""
+    return next(device.nets["g"] for device in devices
+                if device.kind != "cap" and "." not in device.name and device.nets["g"].startswith("vg"))
+
+
 def row_order(mos, caps, cap_pins, width):
     """The MOS row from the centre out: the bootstrap as one compact group, the sampling switches,
     the bottom-plate switches.
@@ -410,7 +416,7 @@ def row_order(mos, caps, cap_pins, width):
     switches = [device for device in mos if "." not in device.name and device.nets["g"].startswith("vg")]
     bottom_plate = [device for device in mos if "." not in device.name and device not in switches]
     bootstrap = [device for device in mos if "." in device.name]
-    gate = switches[0].nets["g"]
+    gate = boosted_gate(switches)
     weight = {net: NODE_WEIGHT.get(net.split(".")[-1], 1)
               for device in bootstrap for net in device.nets.values() if "." in net}
     weight[gate] = 3
@@ -665,11 +671,10 @@ def build(schematics, top, folder, probed):
         order.append(None)
     # The boosted gate and the boost capacitor's top plate run next to each other and to a shield,
     # with an empty track before the rest, since an edge coupled into either moves VGS.
-    gate = next(device.nets["g"] for device in halves["p"] if "." not in device.name and device.nets["g"].startswith("vg"))
+    gate = boosted_gate(halves["p"])
     booster = max((device for device in halves["p"] if device.kind == "cap" and "." in device.name),
                   key=lambda device: device.size["w"])
     order += [gate, booster.nets["top"], None]
-    track_of = {net: index for index, net in enumerate(order) if net is not None}
 
     store = PcellStore(Path(folder) / "pcells")
     wanted = {(device.kind, json.dumps(mos_params(device) if device.kind != "cap" else cap_params(device)))
@@ -693,8 +698,7 @@ def build(schematics, top, folder, probed):
     # TRACKS, packed from the p half and mirrored
     # The phases run the whole half, so each keeps an empty track on either side, and the
     # supply separates them from the inner nodes of the bootstraps, which they would kick.
-    spans = drawn["p"].extents(shared)
-    spans = {net: span for net, span in spans.items() if net not in track_of}
+    spans = {net: span for net, span in drawn["p"].extents(shared).items() if net not in order}
     spans.update({net: (0.0, 2.0) for net in unused})
     supply = sorted(net for net in shared if net in spans and net.startswith("vdd"))
     phases = sorted(net for net in shared if net in spans and net not in supply)
