@@ -46,18 +46,18 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 
 The project adds rows of its own for the budgets and orderings that these rest on:
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Non-overlap of p1 and p2 | at least 0.4 ns | 0.54 ns (ff_cold) to 1.97 ns | stage bench, CI run |
-| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.16 ns | stage bench, CI run |
-| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.01 ns | stage bench, CI run |
-| pre ends before p1d rises | at least 0.1 ns | 0.21 ns (ff_cold) to 0.63 ns | stage bench, CI run |
-| Boosted gate against VIN before p1d | at most 5 mV | 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot), 29.5 mV (ff_cold), open | vgs bench, CI run |
-| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.2 ohm | ron bench, CI run |
-| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0205 mV (ss_hot) or less | ota_step bench, CI run |
-| OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.4 dB | ota_step bench, CI run |
-| Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at every corner | deadline bench, CI run |
-| Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at every corner | deadline bench, CI run |
+| Row | Limit | Result | Netlist | Run |
+|---|---|---|---|---|
+| Non-overlap of p1 and p2 | at least 0.4 ns | 0.54 ns (ff_cold) to 1.97 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.16 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.01 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| pre ends before p1d rises | at least 0.1 ns | 0.21 ns (ff_cold) to 0.63 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| Boosted gate against VIN before p1d | at most 5 mV | 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot), 29.5 mV (ff_cold), open | extracted | vgs bench, CI run |
+| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.2 ohm | extracted | ron bench, CI run |
+| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0205 mV (ss_hot) or less | extracted sampler, schematic OTA | ota_step bench, CI run |
+| OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.4 dB | extracted sampler, schematic OTA | ota_step bench, CI run |
+| Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
+| Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
 
 At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md).
 
