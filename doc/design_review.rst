@@ -110,9 +110,10 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 337 bench-minutes in the clean-clone run of a12b4af (360 in that of c2d27b8, with the crossed
-       corners on the same machine), over the 200 of the plan: subadc 78, sampler 78, stage 72,
-       stress 37, startup 24, vgs 24 (tools/bench_minutes.py). Open (signoff/pending, ci_time).
+     - 260 bench-minutes in the clean-clone run of 9a2cb7b with nothing else on the machine (337 and
+       360 in the runs of a12b4af and c2d27b8, under other load), over the 200 of the plan: sampler
+       62, subadc 58, stage 52, stress 33, vgs 19, startup 16 (tools/bench_minutes.py). Open
+       (signoff/pending, ci_time).
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
@@ -145,9 +146,10 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 337 bench-minutes in the clean-clone run of a12b4af (360 in that of c2d27b8, with the crossed
-       corners on the same machine), over the 200 of the plan: subadc 78, sampler 78, stage 72,
-       stress 37, startup 24, vgs 24 (tools/bench_minutes.py). Open (signoff/pending, ci_time).
+     - 260 bench-minutes in the clean-clone run of 9a2cb7b with nothing else on the machine (337 and
+       360 in the runs of a12b4af and c2d27b8, under other load), over the 200 of the plan: sampler
+       62, subadc 58, stage 52, stress 33, vgs 19, startup 16 (tools/bench_minutes.py). Open
+       (signoff/pending, ci_time).
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
      - high

@@ -106,22 +106,22 @@ doc/sampler_layout.png is written by `make layout` (layout/plot.py). The layout 
 
 Every bench is a plain ngspice deck in benches/. Sources feed the stage through 25 ohm (inputs), 20 ohm (references) and 50 ohm (clock), and the residue drives a half-scale copy of a next-stage input network (benches/next_stage.spice). Measurement code is Python in measure/, with its tests in tests/.
 
-| Bench | Prints | Minutes a run in the CI run of a12b4af (tt, ss_cold, ss_hot, ff_cold) | In all |
+| Bench | Prints | Minutes a run in the CI run of 9a2cb7b (tt, ss_cold, ss_hot, ff_cold) | In all |
 |---|---|---|---|
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 1.3, 1.2, 0.9, 1.0 a sample | 78 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 19.9, 20.2, 19.0, 19.1 | 78 |
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 17.4, 19.1, 18.5, 16.9 | 72 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 9.5, 9.1, 8.7, 9.3 | 37 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 5.6, 6.4, 6.0, 5.6 | 24 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 6.2, 6.3, 5.8, 6.1 | 24 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.4, 3.1, 3.1, 3.5 | 13 |
-| ota_step | step_err_mv, gain_min_db | 1.7, 1.8, 1.7, 1.6 | 7 |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.6, 0.6, 0.5, 0.7 | 2 |
-| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.4 | 1 |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.2, 0.3, 0.2, 0.2 | 1 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 15.7, 15.8, 15.2, 15.4 | 62 |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.7, 0.7, 1.0 a sample | 58 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 12.5, 14.0, 13.2, 11.9 | 52 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 8.3, 8.2, 8.0, 8.3 | 33 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.7, 4.9, 4.5, 4.7 | 19 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 3.9, 4.2, 4.0, 3.8 | 16 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.4, 3.1, 3.1, 3.6 | 13 |
+| ota_step | step_err_mv, gain_min_db | 1.1, 1.2, 1.2, 1.0 | 5 |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.4, 0.4, 0.4, 0.5 | 2 |
+| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.1 | 1 |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.2, 0.2, 0.2, 0.2 | 1 |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
 
-The benches took 337 bench-minutes in the clean-clone run of a12b4af, which changed only documents after c2d27b8 and gave the same figures, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 50 minutes on 8 cores. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 260 bench-minutes in the clean-clone run of 9a2cb7b, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 40 minutes on 8 cores. The same benches took 337 bench-minutes in the run of a12b4af and 360 in that of c2d27b8, with other work sharing the machine, so the minutes move with the load. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 
