@@ -10,7 +10,7 @@ JOBS ?= 2
 
 export PYTHON_EXE
 
-.PHONY: all sim test pytest layout signoff pending levels gmid crossed clean
+.PHONY: all sim test pytest layout signoff pending levels gmid crossed model mdac-gain logic vectors flow datasheet clean
 
 all:
 	signoff sim $(CONFIG) stage --corner tt
@@ -53,6 +53,29 @@ crossed: layout
 	  signoff sim tools/crossed.toml $$bench --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$bench \
 	    > build/crossed.$$bench.log 2>&1 || echo "crossed: $$bench failed to run, see build/crossed.$$bench.log"; \
 	done
+
+# Model bench at one corner; its parameter file and block runs stay under build/model.
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# MDAC gain over 20 fixed-seed mismatch samples at tt, outside CI.
+mdac-gain: layout
+	signoff sim tools/mismatch.toml mdac_gain --corner tt --samples 20 -j $(JOBS) --out build/mdac_gain
+
+logic:
+	$(PYTHON) tools/logic_bench.py
+
+vectors:
+	$(PYTHON) tests/cases/logic_vectors.py
+
+flow:
+	$(PYTHON) tools/flow_bench.py
+
+# Datasheet plots from the folders of a finished `make test`; LABEL names that run in every title.
+RUNS ?= build/signoff/stage/spec
+datasheet:
+	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, the run that made the folders" >&2; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --runs $(RUNS) --label "$(LABEL)" --out doc
 
 clean:
 	rm -rf build

@@ -79,7 +79,8 @@ At the six crossed corners of tools/crossed.toml, run outside CI, every row that
 The project needs:
 - ngspice (45 here) with the IHP SG13G2 models under $PDK_ROOT/ihp-sg13g2;
 - KLayout, and a Python with its klayout module in $PYTHON_EXE, for the kit's PCells;
-- Python 3 with NumPy, pytest and gdstk;
+- Python 3 with NumPy, pytest and gdstk, and Matplotlib for the datasheet plots;
+- Icarus Verilog (iverilog, vvp) for the logic bench, and Yosys, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow here) for the flow bench;
 - `signoff`, the sign-off command that judges the benches and the drawn core against the specification (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
@@ -91,6 +92,12 @@ The project needs:
 | `make crossed` | runs the shortest bench of each block at the crossed corners of tools/crossed.toml (outside CI); `python3 tools/crossed_table.py` prints the table |
 | `make levels` | writes benches/stage_levels.spice, the stage bench's input levels, from tools/staircase.py |
 | `make gmid` | prints gm/ID tables of the sg13_lv devices at a corner (tools/gmid.py) |
+| `make model CORNER=tt` | runs the model bench at one corner; its block runs and parameter file stay under build/model |
+| `make mdac-gain` | runs the MDAC gain over 20 fixed-seed mismatch samples at tt (tools/mismatch.toml, outside CI) |
+| `make logic` | runs the stage-code testbench and the reset test in Icarus |
+| `make vectors` | writes tests/cases/logic_vectors.txt from the model (tests/cases/logic_vectors.py) |
+| `make flow` | takes rtl/stage_code.sv through the stock OpenROAD flow into build/flow and prints its slack and violations |
+| `make datasheet LABEL="..."` | writes the datasheet plots into doc/ from the run folders of the last `make test` |
 
 .ci/run installs what the tests use and calls `make test`.
 

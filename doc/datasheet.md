@@ -1,0 +1,86 @@
+# amendedsamplestage datasheet
+
+amendedsamplestage is the first stage of a 10-bit, 20 MS/s pipelined ADC in IHP SG13G2, built on 1.2 V sg13_lv devices. It has no front sample-and-hold. The 1.0 Vpp differential input is sampled through a constant-resistance bootstrapped switch directly onto the MDAC and sub-ADC capacitors, and the stage resolves 1.5 bits (D = -1, 0, +1, with thresholds at -VREF/4 and +VREF/4 and VREF = 0.5 V). The residue 2 VIN - D VREF is amplified by a two-stage Miller OTA and held by the next stage on the fall of p2e.
+
+The bootstrap is the Abo-Gray switch with the precharge transmission gate of Eo et al., "A 1.8 V 40-MS/sec 10-bit 0.18-um CMOS Pipelined ADC using a Bootstrapped Switch with Constant Resistance", Section II.C. The short pulse pre sets the sampling gate to VIN before p1d connects the boost capacitor, so the charge shared with the gate parasitic does not depend on VIN. One boosted gate per half drives every sampling switch of that half, MDAC and sub-ADC alike, so their tracking time constants match.
+
+The stage contains five blocks:
+- the differential bootstrapped sampler with its Cs, Cf and sub-ADC capacitors (drawn, and simulated extracted);
+- a clock generator of inverter chains that makes the non-overlapping phases and the precharge pulse;
+- a two-stage fully differential Miller OTA with a folded-cascode first stage and switched-capacitor common-mode feedback;
+- a sub-ADC of two StrongARM comparators with a decision deadline;
+- the MDAC's reference, flip and output-reset switches.
+
+The stage-code logic (rtl/stage_code.sv) registers dh and dl, and adds a 9-bit back-end word into the 10-bit output code. It is taken through the kit's stock OpenROAD flow. A Python model (model/) takes its parameters from block runs at each corner and gives the SNDR with an ideal 9-bit back end.
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| vinp, vinn | in | 0.6 V common mode, 0.5 Vpp each |
+| vrefp, vrefn, vcm | in | 0.85 V, 0.35 V, 0.6 V |
+| ibias | in | 20 uA sunk by the stage |
+| clk | in | 20 MHz, 50 percent, high while tracking |
+| voutp, voutn | out | residue, 0.6 V common mode, at most 0.5 V differential |
+| dh, dl | out | latched decisions (VIN above +VREF/4, above -VREF/4), valid from the reference select to the next p2 |
+| p2, p2e | out | amplify phase and the next stage's sampling edge (p2e falls before p2) |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The stage-code logic has these ports:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk, rst_n | in | conversion clock, asynchronous active-low reset |
+| dh, dl | in | decisions of the stage, registered on the rising edge of clk |
+| back_word[8:0] | in | back-end word of the residue of the decision registered one clock earlier |
+| stage[1:0] | out | D in two's complement (11, 00, 01) |
+| impossible | out | dh without dl, which counts as D = 0 |
+| code[9:0] | out | back_word + 256 (D + 1), clipped to 0 to 1023, one clock after its decision |
+
+## Phases
+
+| Phase | High while | Order |
+|---|---|---|
+| p1 | tracking; bootstrap enabled, output reset | rises at least 0.4 ns after p2 falls |
+| p1e | bottom-plate switches closed | falls first, the sampling instant, at least 0.1 ns before p1 |
+| pre | the gate is precharged to VIN | rises with p1, about 1 ns at tt, ends at least 0.1 ns before p1d rises |
+| p1d | the boost capacitor drives the gate | falls with p1 |
+| p2 | amplifying; flip and threshold switches closed | rises at least 0.4 ns after p1 falls |
+| p2e | the next stage tracks | falls at least 0.1 ns before p2 |
+| pc | comparators evaluate | about 2 ns into p2 at tt, low in p1 |
+
+## Results
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Every stage bench simulates the sampler extracted from its layout (capacitance only) with the other blocks as schematics. The model's figures come from the model bench, whose block runs use the same netlists. The threshold rows give the lower and upper 3-sigma bounds of 20 fixed-seed mismatch samples. A row without a figure at a corner is held at one corner only, and the logic and flow rows take no corner.
+
+<!-- results: written by tools/datasheet_table.py, do not edit by hand -->
+<!-- end of results -->
+
+Rows that miss stand open in signoff/pending with their reasons. In short:
+- The precharge error is 28 to 52 mV against 5 mV, because the NMOS pair of the precharge gate does not bring the wired gate to VIN between 0.35 and 0.55 V within the 1.1 ns of pre. It is the largest part of the VGS variation, which still meets its 20 mV row.
+- Oxide stress of the whole stage over the supply ramp and the over-range tone is 54 to 66 mV against 50 mV, and 52 mV at ss_cold for the drawn sampler alone. The sampling switches see vdd + 50 mV from gate to bulk while their gate rises from an over-range input above 0.83 V.
+- Junctions are forward-biased by up to 664 mV during the supply ramp, because the charger PMOS's n-well on node p lags vdd and the OTA latches while the supply ramps.
+
+## Model
+
+The model reads the extracted Cs, Cf and summing-node capacitance from the sampler's netlist, with the kit's capacitor corner and matching coefficient. It takes the OTA's open-loop transfer and its closed-loop step, the switch resistance against VIN, the amplify-phase noise from .noise and the nominal thresholds from block runs at the same corner. Three calibration conversions of its own short stage run (VIN = 0, +0.3 and -0.3 V) give the offset of charge injection and reference kick for each D. The agreement is taken on the eight other conversions of that run.
+
+The SNDR is that of a 9.497 MHz tone at -0.5 dBFS over 4096 samples with an ideal 9-bit back end, and includes:
+- sampled kT/C noise, and the amplify-phase noise from .noise, drawn from a seeded generator. The second is an estimate, because ngspice devices are silent in a transient run.
+- capacitor mismatch at 3 sigma, taken at the worst point of the 3-sigma circle of the Cs/Cf ratio and the split of the two Cs units, as the differential residue sees them;
+- comparator offsets of +60 mV and -60 mV;
+- the switch's tracking error from its resistance against VIN.
+
+## Plots
+
+The plots are written by tools/datasheet_plots.py from the run folders of the run named in each title.
+
+![Held-sample spectrum at the worst corner](plot_spectrum.png)
+
+![Residue against VIN](plot_residue.png)
+
+![VGS against VIN](plot_vgs.png)
+
+![Loop gain and phase](plot_loop.png)
+
+![The drawn sampler](sampler_layout.png)
