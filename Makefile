@@ -71,11 +71,12 @@ vectors:
 flow:
 	$(PYTHON) tools/flow_bench.py
 
-# Datasheet plots from the folders of a finished `make test`; LABEL names that run in every title.
-RUNS ?= build/signoff/stage/spec
+# Datasheet table and plots from the folders of a finished `make test`; LABEL names that run.
+RUNS ?= build/signoff
 datasheet:
 	@test -n "$(LABEL)" || { echo "datasheet: give LABEL, the run that made the folders" >&2; exit 1; }
-	$(PYTHON) tools/datasheet_plots.py --runs $(RUNS) --label "$(LABEL)" --out doc
+	$(PYTHON) tools/datasheet_table.py --runs $(RUNS) --label "$(LABEL)"
+	$(PYTHON) tools/datasheet_plots.py --runs $(RUNS)/stage/spec --label "$(LABEL)" --out doc
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ run of the first cut. The fix, the test or run that answers the finding, and its
 in the table below.
 
 Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit
-c2d27b8, which runs ``signoff run`` on both configurations in signoff/; "sim" is ``signoff sim
+54efe68, which runs ``signoff run`` on both configurations in signoff/ and gave the same analog
+figures as the earlier runs of c2d27b8 and 9a2cb7b; "sim" is ``signoff sim
 signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
 (doc/crossed_corners.md). Open rows stand in signoff/pending.
 
@@ -93,8 +94,14 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Agreement is run with noise and offsets off on the transistor run's own points; injection
        and settling come from block runs.
-     - model bench; tests/test_measure.py (a residue paired with another conversion's D must fail)
-     - The test passes. The model and its bench are not built yet (signoff/pending).
+     - model bench at tt with noise on and off; tests/test_measure.py and tests/test_model.py (a
+       residue paired with another conversion's D must fail)
+     - Both tests pass. At tt the model's SNDR is 56.77 dB with noise and 60.19 dB without it, and
+       the agreement, with noise and comparator offsets off, is 0.137 mV (0.131 to 0.160 mV over
+       the corners, against 0.3). The model's largest residue error is 0.151 mV against the
+       transistors' 0.241 mV on the same eight conversions (model bench, CI run, extracted core).
+       Charge injection and kick enter as an offset for each D from three calibration conversions
+       of the same run, which are not among the eight.
    * - DR9
      - SC CMFB with small refresh capacitors could not settle within 2000 ns.
      - medium
@@ -110,9 +117,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 260 bench-minutes in the clean-clone run of 9a2cb7b with nothing else on the machine (337 and
-       360 in the runs of a12b4af and c2d27b8, under other load), over the 200 of the plan: sampler
-       62, subadc 58, stage 52, stress 33, vgs 19, startup 16 (tools/bench_minutes.py). Open
+     - 285 bench-minutes in the clean-clone run of 54efe68 with nothing else on the machine, over
+       the 200 of the plan: subadc 69, stage 60, sampler 54, stress 28, startup 19, model 17, vgs 16
+       (tools/bench_minutes.py). The analog benches took 260 in the run of 9a2cb7b. Open
        (signoff/pending, ci_time).
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
@@ -130,8 +137,14 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - Capacitor mismatch was not in any budget.
      - low
      - Stated in the budget and carried by the model.
-     - 20-seed run of the MDAC gain
-     - Not run yet; it belongs with the model (signoff/pending).
+     - 20-seed run of the MDAC gain at tt (make mdac-gain, outside CI), beside the model's
+       mismatch term
+     - MDAC gain 1.99887 mean, sigma 0.00069, 1.99762 to 1.99999 over 20 samples, so the Cs/Cf
+       ratio's sigma is 0.069 percent. The model's term uses 0.078 percent for the differential
+       ratio (the kit's 1 percent um over the square root of 82.4 um2, over the square root of 2
+       for two independent halves), at the worst point of its 3-sigma circle with the Cs split.
+       Mismatch alone takes the SNDR from 61.4 to 59.6 dB at ss_hot, and the whole SNDR is 56.29
+       dB there (model bench, CI run).
    * - R2.1
      - The next stage had no sampling edge of its own. Sampling 0.2 ns after the flip switches
        opened would cost about 1.3 mV at the residue.
@@ -146,9 +159,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 260 bench-minutes in the clean-clone run of 9a2cb7b with nothing else on the machine (337 and
-       360 in the runs of a12b4af and c2d27b8, under other load), over the 200 of the plan: sampler
-       62, subadc 58, stage 52, stress 33, vgs 19, startup 16 (tools/bench_minutes.py). Open
+     - 285 bench-minutes in the clean-clone run of 54efe68 with nothing else on the machine, over
+       the 200 of the plan: subadc 69, stage 60, sampler 54, stress 28, startup 19, model 17, vgs 16
+       (tools/bench_minutes.py). The analog benches took 260 in the run of 9a2cb7b. Open
        (signoff/pending, ci_time).
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
@@ -171,8 +184,10 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - Every Cs and Cf unit sees the same wiring; the summing node leaves the MDAC row through one
        strap above it, with no plate riser under it.
-     - residue row on the extracted core; the extracted coupling of the summing node
-     - In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
+     - residue row on the extracted core; the extracted coupling of the summing node; the model's
+       agreement row, with Cs/Cf read from the extracted netlist at each corner
+     - The model reads Cs/Cf as 0.99976 to 0.99980 and agrees with the transistors within 0.160 mV
+       at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
        fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit gave 4.8,
        5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.251 to 0.281 mV on the
        extracted core, 0 code errors at every corner (stage bench, CI run).

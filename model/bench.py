@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -117,7 +116,7 @@ def stage_run(folder, header, netlist):
             for vin, dh, dl, residue in rows]
 
 
-# HELPERS
+# INTERPOLATION AND SUPPLY
 
 def interpolate(xs, ys, x):
     pairs = sorted(zip(xs, ys))

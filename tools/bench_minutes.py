@@ -8,8 +8,12 @@ from pathlib import Path
 
 
 def minutes(folder):
-    start, end = folder / "run.log.cmd", folder / "run.log"
-    if not (start.is_file() and end.is_file()):
+    """From the start of a deck's or a command's log to its end, or to the end of its post."""
+    for log in ("run.log", "command.log"):
+        start, end = folder / f"{log}.cmd", folder / log
+        if start.is_file() and end.is_file():
+            break
+    else:
         return None
     finished = max([end.stat().st_mtime] + [path.stat().st_mtime for path in folder.glob("post.log")])
     return (finished - start.stat().st_mtime) / 60

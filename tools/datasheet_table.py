@@ -21,6 +21,10 @@ SOURCES = {
 }
 
 
+# Command benches that run once; signoff files their figures under tt.
+NO_CORNER = ("logic", "flow")
+
+
 class TableError(RuntimeError):
     pass
 
@@ -79,6 +83,8 @@ def worst(row, per_corner):
     candidates = [(corner, value) for corner, values in per_corner.items() for value in values]
     if not candidates:
         return ""
+    if row["figure"].split(".")[0] in NO_CORNER:
+        return f"{candidates[0][1]:.4g}"
     if "max" in row and "min" in row:
         corner, value = max(candidates, key=lambda item: max(item[1] - row["max"], row["min"] - item[1]))
     elif "max" in row:

@@ -24,7 +24,7 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit c2d27b8, the last to change a cell, bench or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 54efe68, the last to change a cell, bench, model, logic or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. It gave the same analog figures as the runs of c2d27b8 and 9a2cb7b before the model and the logic were added. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -41,8 +41,12 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | Junction forward bias | at most 50 mV, every corner | 539.5 (tt), 664.2 (ss_cold), 563.1 (ss_hot), 482.6 mV (ff_cold), open | extracted | stress bench, CI run |
 | Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot), 41.1 mV (ff_cold); ss_cold open | extracted | sampler_stress bench, CI run |
 | DRC and LVS of the drawn sampler | 0 errors, match | 0 errors, match | layout | signoff/sampler.toml, CI run |
-| SNDR with an ideal 9-bit back end | at least 56 dB, model | not built yet | | |
-| Model against transistors | at most 0.3 mV | not built yet | | |
+| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.77 (tt), 56.67 (ss_cold), 56.29 (ss_hot), 56.85 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
+| Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.137 (tt), 0.131 (ss_cold), 0.132 (ss_hot), 0.160 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
+| Stage-code logic against the model's vectors | 0 failures | 0 of 309 vectors | RTL in Icarus | logic bench, CI run |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic bench, CI run |
+| Setup and hold slack, slow and fast corners, 5 percent derate | not negative | 33.99 ns setup (slow), 0.205 ns hold (fast) | routed logic | flow bench, CI run |
+| Routing and antenna violations | 0 | 0 | routed logic | flow bench, CI run |
 
 The project adds rows of its own for the budgets and orderings that these rest on:
 
@@ -97,7 +101,7 @@ The project needs:
 | `make logic` | runs the stage-code testbench and the reset test in Icarus |
 | `make vectors` | writes tests/cases/logic_vectors.txt from the model (tests/cases/logic_vectors.py) |
 | `make flow` | takes rtl/stage_code.sv through the stock OpenROAD flow into build/flow and prints its slack and violations |
-| `make datasheet LABEL="..."` | writes the datasheet plots into doc/ from the run folders of the last `make test` |
+| `make datasheet LABEL="..."` | writes the datasheet's table of results and its plots into doc/ from the run folders of the last `make test`; LABEL names that run |
 
 .ci/run installs what the tests use and calls `make test`.
 
@@ -109,26 +113,60 @@ layout/sampler.py draws the sampler from cells/sampler.spice and cells/bootstrap
 
 doc/sampler_layout.png is written by `make layout` (layout/plot.py). The layout passes the kit's KLayout DRC with no error and matches its schematic in LVS (CI run).
 
+## Model
+
+model/ is a Python model of the stage that reads like its equations: charge conservation on the summing node with the OTA's measured open-loop transfer, linear settling from the output reset, offsets for each D, the sampling switch's tracking error, kT/C and amplify-phase noise, capacitor mismatch and comparator offsets, then an ideal 9-bit back end with redundancy correction (model/digital.py). The model bench (model/bench.py) takes every parameter at the corner it runs:
+
+| Parameter | From |
+|---|---|
+| Cs, Cf, summing-node and tracked capacitance, unit area and count | the extracted sampler's netlist, with the kit's capacitor corner and matching coefficient |
+| OTA differential input against output, over the whole swing | DC sweep of the open-loop OTA in its amplify state (ota_step circuit) |
+| closed-loop error 20 ns after a 0.5 V step | transient of the OTA with the sampler, mdac, clockgen and next-stage load (ota_step circuit) |
+| sampling-switch resistance against VIN | the ron circuit's replica at the settled boosted VGS |
+| amplify-phase output noise | .noise of the ota_loop circuit (benches/amplify_phase.spice), integrated from 1 kHz to 10 GHz; an estimate, because ngspice devices make no noise in a transient |
+| nominal comparator thresholds | the subadc bisection without mismatch |
+| offsets of charge injection and reference kick for each D | three calibration conversions (VIN = 0, +0.3, -0.3 V) of the bench's short stage run |
+
+The agreement compares the model with the eight other conversions of that stage run, on their own VIN and D, with noise and comparator offsets off. The SNDR adds sampled kT/C and amplify-phase noise from a seeded generator, capacitor mismatch at the worst point of the 3-sigma circle of the Cs/Cf ratio and the Cs split, and comparator offsets of +60 and -60 mV. `make mdac-gain` runs the MDAC gain over 20 mismatch samples at tt (outside CI): its sigma is 0.069 percent of the Cs/Cf ratio, against 0.078 percent in the model's term. doc/design-notes.md gives the SNDR's terms.
+
+## Logic
+
+rtl/stage_code.sv registers dh and dl on clk, gives the stage code D and the flag of the impossible pair (dh without dl, taken as D = 0), and adds the 9-bit back-end word into the 10-bit code one clock later, clipped to 0..1023, with an asynchronous active-low reset. Its testbench (tests/logic/) runs 309 vectors that tests/cases/logic_vectors.py writes from model/digital.py, and the reset test counts outputs that are X or Z at reset and on the first clocks after it. flow/ holds the configuration of the stock OpenROAD flow for ihp-sg13g2 (slow and fast Liberty corners, a 5 percent derate in the SDC), which tools/flow_bench.py runs and reads.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+| Fault | Must fail | Result in the CI run |
+|---|---|---|
+| nulling_resistor_tenth: the OTA's nulling resistors at a tenth of their length | phase_margin_dm | caught, 46.9 degrees at ff_cold |
+| miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 9.68 mV at ss_hot |
+| correction_weight_doubled: the redundancy correction with a stage weight of 512 | logic_bench | caught, 200 failures |
+| pulldown_without_guard: the bootstrap's gate pull-down without its vdd-gated NMOS, schematic and layout | sampler oxide_stress | open, because the row misses at ss_cold without the fault |
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/. Sources feed the stage through 25 ohm (inputs), 20 ohm (references) and 50 ohm (clock), and the residue drives a half-scale copy of a next-stage input network (benches/next_stage.spice). Measurement code is Python in measure/, with its tests in tests/.
 
-| Bench | Prints | Minutes a run in the CI run of 9a2cb7b (tt, ss_cold, ss_hot, ff_cold) | In all |
+| Bench | Prints | Minutes a run in the CI run of 54efe68 (tt, ss_cold, ss_hot, ff_cold) | In all |
 |---|---|---|---|
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 15.7, 15.8, 15.2, 15.4 | 62 |
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.7, 0.7, 1.0 a sample | 58 |
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 12.5, 14.0, 13.2, 11.9 | 52 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 8.3, 8.2, 8.0, 8.3 | 33 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.7, 4.9, 4.5, 4.7 | 19 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 3.9, 4.2, 4.0, 3.8 | 16 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.4, 3.1, 3.1, 3.6 | 13 |
-| ota_step | step_err_mv, gain_min_db | 1.1, 1.2, 1.2, 1.0 | 5 |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.4, 0.4, 0.4, 0.5 | 2 |
-| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.1 | 1 |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels | 0.2, 0.2, 0.2, 0.2 | 1 |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 1.0, 1.0, 0.9, 1.1 a sample | 69 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 14.5, 16.1, 15.0, 14.0 | 60 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 13.6, 14.2, 13.3, 13.1 | 54 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 7.4, 7.1, 6.6, 7.1 | 28 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 4.5, 5.1, 4.6, 4.4 | 19 |
+| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 4.1, 4.3, 4.1, 4.5 | 17 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.0, 4.1, 4.0, 3.9 | 16 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 2.7, 2.4, 2.6, 2.7 | 10 |
+| ota_step | step_err_mv, gain_min_db | 1.5, 1.6, 1.5, 1.5 | 6 |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.5, 0.5, 0.5, 0.6 | 2 |
+| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 1.6 | 2 |
+| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.4 | 1 |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.2, 0.2, 0.1, 0.1 | 1 |
+| logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
 
-The benches took 260 bench-minutes in the clean-clone run of 9a2cb7b, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 40 minutes on 8 cores. The same benches took 337 bench-minutes in the run of a12b4af and 360 in that of c2d27b8, with other work sharing the machine, so the minutes move with the load. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 285 bench-minutes in the clean-clone run of 54efe68, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 48 minutes on 8 cores. The analog benches took 266 of these, against 260 in the run of 9a2cb7b. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 

@@ -51,9 +51,48 @@ The stage-code logic has these ports:
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Every stage bench simulates the sampler extracted from its layout (capacitance only) with the other blocks as schematics. The model's figures come from the model bench, whose block runs use the same netlists. The threshold rows give the lower and upper 3-sigma bounds of 20 fixed-seed mismatch samples. A row without a figure at a corner is held at one corner only, and the logic and flow rows take no corner.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Every stage bench simulates the sampler extracted from its layout (capacitance only) with the other blocks as schematics. The model's figures come from the model bench, whose block runs use the same netlists. The threshold rows give the lower and upper 3-sigma bounds of 20 fixed-seed mismatch samples. A row without a figure at a corner is held at one corner only. The logic and flow benches run once, with no corner, and their figures stand under tt, where signoff files them. The flow times its own slow and fast Liberty corners, and its setup slack is the slow corner's and its hold slack the fast corner's.
 
 <!-- results: written by tools/datasheet_table.py, do not edit by hand -->
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| Sampled-and-held SFDR, coherent tone near 9.5 MHz, 20 MS/s | at least 66 dB | 102.5 | 98.1 | 95.88 | 109 | 95.88 (ss_hot) | extracted core, other blocks schematic | met |
+| Sampled-and-held SFDR at the typical corner (stretch) | at least 72 dB | 102.5 |  |  |  | 102.5 (tt) | extracted core, other blocks schematic | met (stretch) |
+| Sampling-switch VGS variation over the input range | at most 20 mV | 9.882 | 8.554 | 9.354 | 10.76 | 10.76 (ff_cold) | extracted core, other blocks schematic | met |
+| Sampling-switch VGS variation (stretch) | at most 10 mV | 9.882 | 8.554 | 9.354 | 10.76 | 10.76 (ff_cold) | extracted core, other blocks schematic | missed (stretch) |
+| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device, any instant | at most 50 mV | 53.56 | 65.71 | 57.41 | 62.84 | 65.71 (ss_cold) | extracted core, other blocks schematic | missed |
+| Largest forward bias of any junction, any device, any instant | at most 50 mV | 539.5 | 664.2 | 563.1 | 482.6 | 664.2 (ss_cold) | extracted core, other blocks schematic | missed |
+| Staircase points whose stage code and ideally quantised residue miss the ideal 10-bit code by more than 1 LSB, typical corner | at most 0 | 0 |  |  |  | 0 (tt) | extracted core, other blocks schematic | met |
+| Staircase points whose stage code and ideally quantised residue miss the ideal 10-bit code by more than 1 LSB | at most 0 | 0 | 0 | 0 | 0 | 0 (tt) | extracted core, other blocks schematic | met |
+| Residue error against 2VIN - D VREF at the end of amplify, full input range, differential | at most 1 mV | 0.256 | 0.251 | 0.266 | 0.281 | 0.281 (ff_cold) | extracted core, other blocks schematic | met |
+| Power at 20 MS/s | at most 1.4 mW | 0.7347 |  |  |  | 0.7347 (tt) | extracted core, other blocks schematic | met |
+| Sub-ADC threshold error at +VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -34.8 / 30 | -27.57 / 22.17 | -30.1 / 24.9 | -40.55 / 37.15 | -40.55 (ff_cold) | extracted core, other blocks schematic | met |
+| Sub-ADC threshold error at -VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -26.41 / 30.61 | -20.76 / 23.56 | -22.72 / 25.32 | -31.54 / 36.14 | 36.14 (ff_cold) | extracted core, other blocks schematic | met |
+| Differential-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 71.35 | 76.43 | 74.9 | 67.48 | 67.48 (ff_cold) | extracted core, other blocks schematic | met |
+| Common-mode-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 73.22 | 76.98 | 74.83 | 70.55 | 70.55 (ff_cold) | extracted core, other blocks schematic | met |
+| OTA bias and output common mode settled after power-up from 0 V | at most 2000 ns | 200.7 | 351.5 | 251.5 | 150.3 | 351.5 (ss_cold) | extracted core, other blocks schematic | met |
+| SNDR of the stage with an ideal 9-bit back end, model, tone near Nyquist | at least 56 dB | 56.77 | 56.67 | 56.29 | 56.85 | 56.29 (ss_hot) | model, parameters from block runs on the extracted core | met |
+| Model against transistors on maximum residue error, same corner | at most 0.3 mV | 0.1365 | 0.1315 | 0.1322 | 0.1597 | 0.1597 (ff_cold) | model, parameters from block runs on the extracted core | met |
+| Self-checking logic bench against the reference model | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 33.99 |  |  |  | 33.99 | routed logic | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.2053 |  |  |  | 0.2053 | routed logic | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  | 0 | routed logic | met |
+| Gap between p1 and p2, both edges, at half supply | at least 0.4 ns | 0.9863 | 1.965 | 1.878 | 0.535 | 0.535 (ff_cold) | extracted core, other blocks schematic | met |
+| Bottom-plate phase p1e falls before p1 | at least 0.1 ns | 0.6523 | 1.155 | 1.095 | 0.4001 | 0.4001 (ff_cold) | extracted core, other blocks schematic | met |
+| Next stage's sampling edge p2e falls before p2, so the residue is held before the flip switches open | at least 0.1 ns | 0.6011 | 1.007 | 0.9895 | 0.3847 | 0.3847 (ff_cold) | extracted core, other blocks schematic | met |
+| Precharge pulse ends before p1d connects the boost capacitor | at least 0.1 ns | 0.3181 | 0.6346 | 0.5791 | 0.2078 | 0.2078 (ff_cold) | extracted core, other blocks schematic | met |
+| Comparators decided by the deadline in one conversion, both inputs of each on one node | at least 2 | 2 | 2 | 2 | 2 | 2 (tt) | extracted core, other blocks schematic | met |
+| Conversions in which a select pair after a forced decision has not exactly one select high, or disagrees with dh or dl | at most 0 | 0 | 0 | 0 | 0 | 0 (tt) | extracted core, other blocks schematic | met |
+| Closed-loop error 20 ns after a 0.5 V differential output step, MDAC and next-stage load | at most 0.2 mV | 0.0012 | 0.0007 | 0.0205 | 0.0031 | 0.0205 (ss_hot) | extracted core, other blocks schematic | met |
+| Lowest OTA DC gain at the ends of the output swing | at least 72 dB |  | 76.36 |  |  | 76.36 (ss_cold) | extracted core, other blocks schematic | met |
+| Sampling-switch resistance at mid-range, so the tracking time constant stays below 40 ps | at most 40 ohm |  |  | 29.2 |  | 29.2 (ss_hot) | extracted core, other blocks schematic | met |
+| Boosted gate against VIN before p1d, every level | at most 5 mV | 27.76 | 51.95 | 28.24 | 29.53 | 51.95 (ss_cold) | extracted core, other blocks schematic | missed |
+| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device of the drawn sampler, any instant, boosted nodes included | at most 50 mV | 40.17 | 51.66 | 48.79 | 41.09 | 51.66 (ss_cold) | extracted sampler alone | missed |
+| DRC of the drawn sampler | 0 errors | no violation | | | | | layout | met |
+| LVS of the drawn sampler | match | 100 devices and 29 ports match | | | | | layout | met |
+
+Every figure is from the clean-clone CI run of 54efe68 (.ci/run, signoff run of both configurations).
 <!-- end of results -->
 
 Rows that miss stand open in signoff/pending with their reasons. In short:
