@@ -8,8 +8,8 @@ run of the first cut. The fix, the test or run that answers the finding, and its
 in the table below.
 
 Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit
-54efe68, which runs ``signoff run`` on both configurations in signoff/ and gave the same analog
-figures as the earlier runs of c2d27b8 and 9a2cb7b; "sim" is ``signoff sim
+23fba71, which runs ``signoff run`` on both configurations in signoff/. The run of 54efe68 gave
+the same figures, and the analog figures are those of the earlier runs of c2d27b8 and 9a2cb7b; "sim" is ``signoff sim
 signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
 (doc/crossed_corners.md). Open rows stand in signoff/pending.
 
@@ -117,10 +117,11 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 285 bench-minutes in the clean-clone run of 54efe68 with nothing else on the machine, over
-       the 200 of the plan: subadc 69, stage 60, sampler 54, stress 28, startup 19, model 17, vgs 16
-       (tools/bench_minutes.py). The analog benches took 260 in the run of 9a2cb7b. Open
-       (signoff/pending, ci_time).
+     - 229 bench-minutes in the clean-clone run of 23fba71 with nothing else on the machine, over
+       the 200 of the plan: subadc 52, stage 49, sampler 46, stress 24, startup 14, vgs 14, model 13
+       (tools/bench_minutes.py). The same benches took 285 in the run of 54efe68, so the figure
+       moves by a fifth from run to run. .ci/run took 40 minutes on 8 cores. Open (signoff/pending,
+       ci_time).
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
@@ -159,10 +160,11 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 285 bench-minutes in the clean-clone run of 54efe68 with nothing else on the machine, over
-       the 200 of the plan: subadc 69, stage 60, sampler 54, stress 28, startup 19, model 17, vgs 16
-       (tools/bench_minutes.py). The analog benches took 260 in the run of 9a2cb7b. Open
-       (signoff/pending, ci_time).
+     - 229 bench-minutes in the clean-clone run of 23fba71 with nothing else on the machine, over
+       the 200 of the plan: subadc 52, stage 49, sampler 46, stress 24, startup 14, vgs 14, model 13
+       (tools/bench_minutes.py). The same benches took 285 in the run of 54efe68, so the figure
+       moves by a fifth from run to run. .ci/run took 40 minutes on 8 cores. Open (signoff/pending,
+       ci_time).
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
      - high

@@ -92,7 +92,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | DRC of the drawn sampler | 0 errors | no violation | | | | | layout | met |
 | LVS of the drawn sampler | match | 100 devices and 29 ports match | | | | | layout | met |
 
-Every figure is from the clean-clone CI run of 54efe68 (.ci/run, signoff run of both configurations).
+Every figure is from the clean-clone CI run of 23fba71 (.ci/run, signoff run of both configurations).
 <!-- end of results -->
 
 Rows that miss stand open in signoff/pending with their reasons. In short:
@@ -109,6 +109,22 @@ The SNDR is that of a 9.497 MHz tone at -0.5 dBFS over 4096 samples with an idea
 - capacitor mismatch at 3 sigma, taken at the worst point of the 3-sigma circle of the Cs/Cf ratio and the split of the two Cs units, as the differential residue sees them;
 - comparator offsets of +60 mV and -60 mV;
 - the switch's tracking error from its resistance against VIN.
+
+Each term on its own, added to the nominal stage (model bench, CI run of 23fba71):
+
+| SNDR, dB | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ideal 10-bit quantiser | 61.49 | 61.49 | 61.49 | 61.49 |
+| nominal stage | 61.42 | 61.41 | 61.36 | 61.42 |
+| with kT/C noise | 60.63 | 60.79 | 60.51 | 60.70 |
+| with amplify-phase noise (estimate) | 57.65 | 57.50 | 57.35 | 57.83 |
+| with capacitor mismatch | 59.77 | 59.73 | 59.58 | 59.79 |
+| with comparator offsets | 61.43 | 61.42 | 61.39 | 61.44 |
+| with the switch | 61.43 | 61.39 | 61.35 | 61.42 |
+| all terms (sndr row) | 56.77 | 56.67 | 56.29 | 56.85 |
+| all but noise | 60.19 | 60.14 | 60.06 | 60.10 |
+
+The amplify-phase noise is 322 to 358 uV referred to the input, and kT/C 112 to 134 uV. The mismatch point moves Cs/Cf by 0.23 percent.
 
 ## Plots
 
