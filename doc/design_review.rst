@@ -119,8 +119,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - tools/bench_minutes.py on the full run; the README's bench table
      - 229 bench-minutes in the clean-clone run of 23fba71 with nothing else on the machine, over
        the 200 of the plan: subadc 52, stage 49, sampler 46, stress 24, startup 14, vgs 14, model 13
-       (tools/bench_minutes.py). The same benches took 285 in the run of 54efe68, so the figure
-       moves by a fifth from run to run. .ci/run took 40 minutes on 8 cores. Open (signoff/pending,
+       (tools/bench_minutes.py). The same benches took 285 and 298 in the runs of 54efe68 and
+       f88430c, so the figure moves by a quarter from run to run. .ci/run took 40 to 48 minutes on
+       8 cores. Open (signoff/pending,
        ci_time).
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
@@ -162,8 +163,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - tools/bench_minutes.py on the full run; the whole .ci/run time
      - 229 bench-minutes in the clean-clone run of 23fba71 with nothing else on the machine, over
        the 200 of the plan: subadc 52, stage 49, sampler 46, stress 24, startup 14, vgs 14, model 13
-       (tools/bench_minutes.py). The same benches took 285 in the run of 54efe68, so the figure
-       moves by a fifth from run to run. .ci/run took 40 minutes on 8 cores. Open (signoff/pending,
+       (tools/bench_minutes.py). The same benches took 285 and 298 in the runs of 54efe68 and
+       f88430c, so the figure moves by a quarter from run to run. .ci/run took 40 to 48 minutes on
+       8 cores. Open (signoff/pending,
        ci_time).
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.

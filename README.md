@@ -166,7 +166,7 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
 
-The benches took 229 bench-minutes in the clean-clone run of 23fba71, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 40 minutes on 8 cores. The same benches took 285 bench-minutes in the run of 54efe68, also alone on the machine, so the minutes move by a fifth from run to run. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 229 bench-minutes in the clean-clone run of 23fba71, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 40 minutes on 8 cores. The same benches took 285 bench-minutes in the run of 54efe68 and 298 in that of f88430c (48 minutes), each alone on the machine, so the minutes move by a quarter from run to run. The run of f88430c, which changed only documents, gave the same figures. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 

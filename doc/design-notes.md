@@ -115,4 +115,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 
 ## CI time
 
-- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone runs took 360 bench-minutes (c2d27b8, with the crossed corners sharing the machine), 337 (a12b4af) and 260 (9a2cb7b, with nothing else running). With the model, logic and flow benches the runs of 54efe68 and 23fba71 took 285 and 229 (model 17 and 13, flow 2 and 1), both alone on the machine, so the line stands open.
+- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone runs took 360 bench-minutes (c2d27b8, with the crossed corners sharing the machine), 337 (a12b4af) and 260 (9a2cb7b, with nothing else running). With the model, logic and flow benches the runs of 54efe68, 23fba71 and f88430c took 285, 229 and 298 (model 17, 13 and 21), each alone on the machine, so the line stands open.
