@@ -67,6 +67,7 @@ def output_codes(params, terms, seed=SEED, count=SAMPLES):
     if unknown:
         raise ValueError(f"unknown terms {sorted(unknown)}")
     vin, slope, cycles = tone(params, count)
+    mdac = worst_mdac(params, vin) if "mismatch" in terms else stage.nominal_mdac(params)
 
     # Both noise records are drawn every time so that one term never moves the other's.
     generator = np.random.default_rng(seed)
@@ -79,7 +80,6 @@ def output_codes(params, terms, seed=SEED, count=SAMPLES):
         vin = vin + sampled_noise
 
     offset_high, offset_low = comparator_offsets_v() if "offsets" in terms else (0.0, 0.0)
-    mdac = worst_mdac(params, vin) if "mismatch" in terms else stage.nominal_mdac(params)
     residue_noise = ota_noise if "ota" in terms else 0.0
     return convert(params, vin, offset_high, offset_low, mdac, residue_noise), cycles
 

@@ -182,6 +182,19 @@ def test_mismatch_reaches_three_sigma_of_each_mode_alone():
         -3 * math.sqrt(2) * unit, rel=1e-6)
 
 
+def test_worst_mismatch_is_chosen_on_the_clean_tone(monkeypatch):
+    params = load(EXAMPLE)
+    clean, _, _ = sndr.tone(params)
+    seen = []
+    choose = sndr.worst_mdac
+    monkeypatch.setattr(sndr, "worst_mdac", lambda params, vin: seen.append(vin.copy()) or choose(params, vin))
+    sndr.output_codes(params, sndr.TERMS)
+    sndr.output_codes(params, ("mismatch",))
+    assert len(seen) == 2
+    for vin in seen:
+        assert np.array_equal(vin, clean)
+
+
 def test_worst_mismatch_gives_the_lowest_sndr_of_the_circle():
     params = load(EXAMPLE)
     vin, _, cycles = sndr.tone(params)
