@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model import digital, stage
 from model.agreement import PointError, agreement_mv
 from model.netlist import NetlistError, mdac_capacitors
@@ -119,13 +121,8 @@ def stage_run(folder, header, netlist):
 # INTERPOLATION AND SUPPLY
 
 def interpolate(xs, ys, x):
-    pairs = sorted(zip(xs, ys))
-    if x <= pairs[0][0]:
-        return pairs[0][1]
-    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
-        if x0 <= x <= x1:
-            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return pairs[-1][1]
+    order = np.argsort(xs)
+    return float(np.interp(x, np.asarray(xs)[order], np.asarray(ys)[order]))
 
 
 def supply(header):
