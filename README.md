@@ -24,7 +24,7 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 23fba71, the last to change a cell, bench, model, logic or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. The run of 54efe68 gave the same figures, and the analog figures are also those of the runs of c2d27b8 and 9a2cb7b, before the model and the logic were added. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit d12d4be, the last to change a cell, bench, model, logic or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. The runs of 54efe68, 23fba71 and f88430c gave the same figures but the SNDR, which moved by at most 0.012 dB when the model came to choose its mismatch point on the clean tone. The analog figures are also those of the runs of c2d27b8 and 9a2cb7b, before the model and the logic were added. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | Junction forward bias | at most 50 mV, every corner | 539.5 (tt), 664.2 (ss_cold), 563.1 (ss_hot), 482.6 mV (ff_cold), open | extracted | stress bench, CI run |
 | Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot), 41.1 mV (ff_cold); ss_cold open | extracted | sampler_stress bench, CI run |
 | DRC and LVS of the drawn sampler | 0 errors, match | 0 errors, match | layout | signoff/sampler.toml, CI run |
-| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.77 (tt), 56.67 (ss_cold), 56.29 (ss_hot), 56.85 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
+| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.78 (tt), 56.67 (ss_cold), 56.27 (ss_hot), 56.86 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
 | Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.137 (tt), 0.131 (ss_cold), 0.132 (ss_hot), 0.160 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
 | Stage-code logic against the model's vectors | 0 failures | 0 of 309 vectors | RTL in Icarus | logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic bench, CI run |
@@ -137,7 +137,7 @@ rtl/stage_code.sv registers dh and dl on clk, gives the stage code D and the fla
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
 
-| Fault | Must fail | Result in the CI run of 23fba71 |
+| Fault | Must fail | Result in the CI run of d12d4be |
 |---|---|---|
 | nulling_resistor_tenth: the OTA's nulling resistors at a tenth of their length | phase_margin_dm | caught, 46.9 degrees at ff_cold |
 | miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 9.68 mV at ss_hot |
@@ -148,25 +148,25 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 Every bench is a plain ngspice deck in benches/. Sources feed the stage through 25 ohm (inputs), 20 ohm (references) and 50 ohm (clock), and the residue drives a half-scale copy of a next-stage input network (benches/next_stage.spice). Measurement code is Python in measure/, with its tests in tests/.
 
-| Bench | Prints | Minutes a run in the CI run of 23fba71 (tt, ss_cold, ss_hot, ff_cold) | In all |
+| Bench | Prints | Minutes a run in the CI run of d12d4be (tt, ss_cold, ss_hot, ff_cold) | In all |
 |---|---|---|---|
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.8, 0.9, 0.7, 0.7 a sample | 52 |
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 12.0, 13.0, 12.3, 11.7 | 49 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 11.7, 12.3, 10.8, 11.5 | 46 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 6.3, 6.0, 5.8, 6.2 | 24 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 3.4, 3.8, 3.5, 3.4 | 14 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 3.5, 3.6, 3.5, 3.5 | 14 |
-| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 3.2, 3.3, 3.2, 3.1 | 13 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 2.1, 1.9, 1.9, 2.3 | 8 |
-| ota_step | step_err_mv, gain_min_db | 1.0, 1.1, 1.0, 0.9 | 4 |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.4, 0.4, 0.3, 0.4 | 2 |
-| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 1.2 | 1 |
-| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 0.9 | 1 |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.1, 0.1, 0.1, 0.1 | 0 |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.9, 0.8, 1.0 a sample | 65 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 14.2, 15.5, 14.6, 13.6 | 58 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 13.6, 13.8, 12.8, 13.2 | 53 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 7.2, 6.8, 6.7, 7.2 | 28 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 4.4, 4.7, 4.4, 4.3 | 18 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.1, 4.3, 3.9, 4.0 | 16 |
+| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 4.1, 4.1, 4.0, 3.9 | 16 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 2.1, 2.0, 1.9, 2.3 | 8 |
+| ota_step | step_err_mv, gain_min_db | 1.2, 1.3, 1.2, 1.1 | 5 |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.5, 0.4, 0.4, 0.5 | 2 |
+| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 1.4 | 1 |
+| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.0 | 1 |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.2, 0.2, 0.2, 0.2 | 1 |
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
 
-The benches took 229 bench-minutes in the clean-clone run of 23fba71, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 40 minutes on 8 cores. The same benches took 285 bench-minutes in the run of 54efe68 and 298 in that of f88430c (48 minutes), each alone on the machine, so the minutes move by a quarter from run to run. The run of f88430c, which changed only documents, gave the same figures. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 273 bench-minutes in the clean-clone run of d12d4be, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 47 minutes on 8 cores. The same benches took 285, 229 and 298 bench-minutes in the runs of 54efe68, 23fba71 and f88430c, each alone on the machine, so the minutes move by a quarter from run to run. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
 
 ## Open items
 

@@ -71,7 +71,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | Differential-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 71.35 | 76.43 | 74.9 | 67.48 | 67.48 (ff_cold) | extracted core, other blocks schematic | met |
 | Common-mode-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 73.22 | 76.98 | 74.83 | 70.55 | 70.55 (ff_cold) | extracted core, other blocks schematic | met |
 | OTA bias and output common mode settled after power-up from 0 V | at most 2000 ns | 200.7 | 351.5 | 251.5 | 150.3 | 351.5 (ss_cold) | extracted core, other blocks schematic | met |
-| SNDR of the stage with an ideal 9-bit back end, model, tone near Nyquist | at least 56 dB | 56.77 | 56.67 | 56.29 | 56.85 | 56.29 (ss_hot) | model, parameters from block runs on the extracted core | met |
+| SNDR of the stage with an ideal 9-bit back end, model, tone near Nyquist | at least 56 dB | 56.78 | 56.67 | 56.27 | 56.86 | 56.27 (ss_hot) | model, parameters from block runs on the extracted core | met |
 | Model against transistors on maximum residue error, same corner | at most 0.3 mV | 0.1365 | 0.1315 | 0.1322 | 0.1597 | 0.1597 (ff_cold) | model, parameters from block runs on the extracted core | met |
 | Self-checking logic bench against the reference model | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
@@ -92,7 +92,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | DRC of the drawn sampler | 0 errors | no violation | | | | | layout | met |
 | LVS of the drawn sampler | match | 100 devices and 29 ports match | | | | | layout | met |
 
-Every figure is from the clean-clone CI run of 23fba71 (.ci/run, signoff run of both configurations).
+Every figure is from the clean-clone CI run of d12d4be (.ci/run, signoff run of both configurations).
 <!-- end of results -->
 
 Rows that miss stand open in signoff/pending with their reasons. In short:
@@ -110,7 +110,7 @@ The SNDR is that of a 9.497 MHz tone at -0.5 dBFS over 4096 samples with an idea
 - comparator offsets of +60 mV and -60 mV;
 - the switch's tracking error from its resistance against VIN.
 
-Each term on its own, added to the nominal stage (model bench, CI run of 23fba71):
+Each term on its own, added to the nominal stage (model bench, CI run of d12d4be):
 
 | SNDR, dB | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -121,8 +121,8 @@ Each term on its own, added to the nominal stage (model bench, CI run of 23fba71
 | with capacitor mismatch | 59.77 | 59.73 | 59.58 | 59.79 |
 | with comparator offsets | 61.43 | 61.42 | 61.39 | 61.44 |
 | with the switch | 61.43 | 61.39 | 61.35 | 61.42 |
-| all terms (sndr row) | 56.77 | 56.67 | 56.29 | 56.85 |
-| all but noise | 60.19 | 60.14 | 60.06 | 60.10 |
+| all terms (sndr row) | 56.78 | 56.67 | 56.27 | 56.86 |
+| all but noise | 60.25 | 60.14 | 60.08 | 60.14 |
 
 The amplify-phase noise is 322 to 358 uV referred to the input, and kT/C 112 to 134 uV. The mismatch point moves Cs/Cf by 0.23 percent.
 

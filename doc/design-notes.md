@@ -102,8 +102,9 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 
 - **The first SNDR of the model was 52.7 dB (ss_cold) and 53.0 dB (tt) against 56 (model bench, extracted core).** The OTA noise was integrated from .noise of the open-loop copy in the ota_step circuit, whose outputs carry no load, so its noise reached past 1 GHz. It came to 635 uV at the input. The noise now comes from .noise of the amplify phase itself (benches/amplify_phase.spice, the ota_loop circuit with the stage's own capacitors, switches and next-stage load), with the bench-only 100 Mohm DC paths made noiseless. That gives 322 to 358 uV at the input, about 16 nV/rtHz at the OTA input over the closed-loop bandwidth of about 110 MHz, plus about 100 uV of flicker noise from 1 kHz.
 - **The SNDR was then 55.1 (ss_hot) to 55.5 dB (ff_cold).** The mismatch term moved the Cs/Cf ratio and the split of the two Cs units each by 3 sigma of one half. Each half's units are independent of the other's, and the differential residue averages the two, so the differential sigma is the single-half sigma over the square root of 2. The 20-seed run of the MDAC gain (make mdac-gain, tt) gave a gain sigma of 0.069 percent of the Cs/Cf ratio, against 0.078 percent for the differential ratio from the kit's coefficient and 0.110 percent for one half. With the differential sigma and both modes at 3 sigma together, the SNDR was 55.7 to 56.3 dB (model bench parameters, 55.7 at ss_hot).
-- **Both mismatch modes at 3 sigma at once is a 4.2-sigma point.** The term now takes the worst point of the 3-sigma circle of the two independent modes, searched over 24 angles with the noise off so that the noise draw never picks it. The SNDR is 56.3 (ss_hot) to 56.8 dB (ff_cold), with the Cs/Cf ratio 0.23 percent off. Without mismatch it is 57.0 dB at ss_hot, so the OTA noise is the term that leaves the row little margin. A quieter OTA (sinks of lower gm/ID, or a wider input pair) is the remedy if the margin must grow.
-- **The model's stage run took 6.1 minutes at ss_cold.** The agreement run uses a relative tolerance of 1e-3 and a 1 ns print step, which take 2.5 minutes and moved no residue by more than 25 uV against the stage bench's own settings. The ron and ota decks of the model use 1e-3 as well, because their figures enter the model at the level of a few tenths of a percent. The bench took 3.4 to 3.7 minutes a corner on its own, and 3.1 to 5.4 minutes in the CI runs of 23fba71, 54efe68 and f88430c beside the other benches.
+- **Both mismatch modes at 3 sigma at once is a 4.2-sigma point.** The term now takes the worst point of the 3-sigma circle of the two independent modes, searched over 24 angles with the noise off so that the noise draw never picks it. The SNDR is 56.27 (ss_hot) to 56.86 dB (ff_cold) in the CI run of d12d4be, with the Cs/Cf ratio 0.23 percent off. Without mismatch it is 57.0 dB at ss_hot, so the OTA noise is the term that leaves the row little margin. A quieter OTA (sinks of lower gm/ID, or a wider input pair) is the remedy if the margin must grow.
+- **The model's stage run took 6.1 minutes at ss_cold.** The agreement run uses a relative tolerance of 1e-3 and a 1 ns print step, which take 2.5 minutes and moved no residue by more than 25 uV against the stage bench's own settings. The ron and ota decks of the model use 1e-3 as well, because their figures enter the model at the level of a few tenths of a percent. The bench took 3.4 to 3.7 minutes a corner on its own, and 3.1 to 5.4 minutes in the four CI runs beside the other benches.
+- **The mismatch point was chosen on the tone after the switch's tracking error and the kT/C draw (found on a second reading of the model after the CI runs).** Its docstring says it is chosen with no noise, and the reported ratio error was taken on the clean tone, so at tt and ff_cold the SNDR used another point of the circle than the one reported. The point is now chosen on the clean tone, before either term is added, and a test holds it there. The SNDR moved by at most 0.012 dB (56.285 to 56.274 dB at ss_hot).
 - **The calibrated offsets did not reproduce their own conversions (tests/test_model_bench.py).** The offsets were scaled by the settling factor and were computed on top of the offsets already in the parameter file. They are now added after settling, and calibration starts from zero offsets.
 
 ## Logic and flow
@@ -115,4 +116,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 
 ## CI time
 
-- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone runs took 360 bench-minutes (c2d27b8, with the crossed corners sharing the machine), 337 (a12b4af) and 260 (9a2cb7b, with nothing else running). With the model, logic and flow benches the runs of 54efe68, 23fba71 and f88430c took 285, 229 and 298 (model 17, 13 and 21), each alone on the machine, so the line stands open.
+- **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone runs took 360 bench-minutes (c2d27b8, with the crossed corners sharing the machine), 337 (a12b4af) and 260 (9a2cb7b, with nothing else running). With the model, logic and flow benches the runs of 54efe68, 23fba71, f88430c and d12d4be took 285, 229, 298 and 273 (model 17, 13, 21 and 16), each alone on the machine, so the line stands open.
