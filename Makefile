@@ -12,10 +12,11 @@ export PYTHON_EXE
 
 .PHONY: all sim test pytest layout signoff pending levels gmid crossed model mdac-gain logic vectors flow datasheet clean
 
-all:
+# Every stage bench simulates the drawn sampler, so both targets draw it first.
+all: layout
 	signoff sim $(CONFIG) stage --corner tt
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest layout signoff pending
