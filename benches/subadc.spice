@@ -10,8 +10,9 @@ Sub-ADC thresholds by bisection
 * The comparator inputs touch only capacitors and gates. 1 Tohm from every
 * node (0.6 pA) keeps the operating point of this kit's models out of NaN.
 * reltol 1e-3 moved a sample's thresholds by at most 2 mV against 1e-4 and
-* halves the run time. KLU saves a further sixth.
-.options rshunt=1e12 reltol=1e-3 klu
+* halves the run time. KLU saves a further sixth, and trapezoidal integration
+* a further quarter with the same thresholds (four samples at ss_hot).
+.options rshunt=1e12 reltol=1e-3 klu method=trap
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
