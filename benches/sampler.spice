@@ -18,9 +18,11 @@ vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclk clk_src clk 50
 
 * TONE THROUGH 25 OHM
-* 31 cycles in 64 samples at 20 MS/s, 1.0 Vpp differential about 0.6 V
-vinp_src srcp 0 sin(0.6 0.25 9.6875meg)
-vinn_src srcn 0 sin(0.6 -0.25 9.6875meg)
+* 15 cycles in 32 samples at 20 MS/s, 1.0 Vpp differential about 0.6 V.
+* The run has no noise, so every spur is a harmonic, and with 15 cycles each
+* harmonic up to the 15th folds onto a bin of its own.
+vinp_src srcp 0 sin(0.6 0.25 9.375meg)
+vinn_src srcn 0 sin(0.6 -0.25 9.375meg)
 rinp srcp vinp 25
 rinn srcn vinn 25
 
@@ -40,7 +42,9 @@ rholdn cm_src voutn 20
 * 100 ps print step: the held values move by under 40 uV against a 20 ps step.
 * The run starts from zero (uic) because the operating point of the clock
 * generator with the floating bootstrap nodes does not converge at ss_cold.
-.tran 100p 3300n uic
+* Trapezoidal integration takes a sixth less time than gear here.
+.options method=trap
+.tran 100p 1700n uic
 
 .control
 run
@@ -49,7 +53,7 @@ run
 * fall at (k + 2) 50 ns + 25 ns and is read 0.5 ns before the next clk rise,
 * about 1 ns before p2 falls.
 * held.txt takes one value a line, as measure.sfdr_post reads it.
-let samples = 64
+let samples = 32
 let summing = v(xp) - v(xn)
 shell rm -f held.txt
 let k = 0

@@ -7,8 +7,8 @@ from pathlib import Path
 from .records import RecordError, read_values
 from .spectrum import sfdr_db
 
-SAMPLES = 64
-CYCLES = 31
+SAMPLES = 32
+CYCLES = 15
 
 
 def main():
