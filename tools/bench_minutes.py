@@ -6,6 +6,22 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+# CI budget in bench-minutes, a line for one bench or a group, summed over corners and samples.
+# Faults and the reserve have lines too, but no run folder here shows a fault's reruns.
+BUDGET = {
+    "stage": (["stage"], 32),
+    "subadc": (["subadc"], 26),
+    "sampler": (["sampler"], 26),
+    "stress": (["stress"], 18),
+    "startup": (["startup"], 12),
+    "model": (["model"], 14),
+    "vgs": (["vgs"], 10),
+    "sampler_stress": (["sampler_stress"], 10),
+    "ota_step, ota_loop, ron, deadline": (["ota_step", "ota_loop", "ron", "deadline", "ron_mdac"], 8),
+    "powerdown": (["powerdown"], 2),
+    "logic and flow": (["logic", "flow"], 4),
+}
+
 
 def minutes(folder):
     """From the start of a deck's or a command's log to its end, or to the end of its post."""
@@ -43,6 +59,17 @@ def main():
         total = sum(sum(values) for values in runs.values())
         print(f"| {bench} | " + " | ".join(cells) + f" | {total:.0f} |")
     print(f"| all | | | | | {sum(sum(sum(values) for values in runs.values()) for runs in table.values()):.0f} |")
+
+    print()
+    print("| Line | budget | measured |")
+    print("|---|---|---|")
+    for line, (benches, budget) in BUDGET.items():
+        spent = sum(sum(values) for bench in benches for values in table.get(bench, {}).values())
+        print(f"| {line} | {budget} | {spent:.0f} |")
+    unlisted = sorted(set(table) - {bench for benches, _ in BUDGET.values() for bench in benches})
+    if unlisted:
+        print(f"benches with no line: {', '.join(unlisted)}", file=sys.stderr)
+        return 1
     return 0
 
 

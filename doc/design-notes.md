@@ -117,3 +117,9 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 ## CI time
 
 - **The benches took 381 bench-minutes in a clean-clone run against the plan's 200.** The stage, sampler and subadc benches are most of it, and ngspice spends nearly all of its time evaluating the PSP devices, so KLU and a larger print step gained little (about 10 percent on the sampler bench at a 250 ps step). Trapezoidal integration in place of gear cut the vgs bench's CPU time from 6.0 to 4.5 minutes at tt (dvgs_mv moved by 0.05 mV) and left the stage bench's residue at ff_cold at 0.271 mV, so the stage and vgs benches use it. A charge tolerance of 1e-13 halved ota_step (step_err_mv moved by 0.0002 mV) but moved the start-up common mode by 8 mV at ss_hot, so startup keeps the default. Six warm-up conversions in ota_step in place of eight doubled step_err_mv at ss_cold. The ron bench holds the clock low in its replica run and prints every 0.2 ns, 2.6 minutes down to 1.1 minutes at ss_hot. The clean-clone runs took 360 bench-minutes (c2d27b8, with the crossed corners sharing the machine), 337 (a12b4af) and 260 (9a2cb7b, with nothing else running). With the model, logic and flow benches the runs of 54efe68, 23fba71, f88430c and d12d4be took 285, 229, 298 and 273 (model 17, 13, 21 and 16), each alone on the machine, so the line stands open.
+- **The clean-clone run of 1207e6c took 48.6 minutes on 8 cores, about 266 bench-minutes of benches and 33 of faults, against 200 in all.** On a machine with 2 cores that is past the 120-minute limit of CI. ngspice spends about nine tenths of a run in loading the PSP devices (38 of 42 s in a subadc run at ss_cold), and the extracted sampler has 126 MOS instances where its schematic has 68, because every finger is extracted as a device of its own. So only fewer time points, fewer Newton iterations or fewer conversions help. Each change was compared with the unchanged bench at the same corner and load (runs of `signoff sim` under build/exp, not kept):
+  - stage bench, reltol 1e-3 in place of 1e-4: 769 s against 1515 s at ss_cold, the same D in all 40 conversions, no residue moved by more than 45 uV, residue_err_mv 0.272 against 0.251. Kept.
+  - subadc bench, trapezoidal integration: 43 s against 61 s at ss_cold, and the same thresholds in the nominal run at ss_cold and in four mismatch samples at ss_hot. Kept.
+  - sampler bench, trapezoidal integration: 1232 s against 1483 s at tt, sfdr_db 112.5 against 102.5 dB. With reltol 1e-3 as well, 914 s, but sfdr_db fell to 90.5 (tt) and 80.4 dB (ss_hot), the simulator's own floor rather than the circuit's, so that was dropped. A record of 32 samples with 15 cycles (9.375 MHz) in place of 64 with 31 keeps every harmonic up to the 15th on a bin of its own, since the run has no noise. With trapezoidal integration it took 449 to 469 s against 1483 s and gave 97.0 (ss_hot) and 109.6 dB (tt). Kept.
+  - stress bench, trapezoidal integration: excess_operation_mv 55.33 against 53.56 mV at tt, and reltol 1e-3 with gear 50.41 mV. Both move the overshoot that the row judges, so the bench keeps gear at 1e-4.
+  - startup bench, trapezoidal integration: no faster at ss_hot, and settle_ns moved from 251.5 to 201.5 ns, so it keeps gear.
