@@ -52,6 +52,25 @@ xcm xm vss cap_cmim w=2.2u l=2.2u                        $ 7 fF
 xcbm xbm vss cap_cmim w=2.2u l=2.2u
 .ends clockgen_driver
 
+* Precharge pair driver. In the drawn core pre couples about 10 fF each to
+* preb and p1e. preb must not switch ahead of pre, because the node still
+* held at its rail is then kicked past it. The preb path is one stage
+* shorter, and its small first stage keeps it 10 to 80 ps behind pre from
+* ff_cold to ss_hot. The output capacitors and wide last stages hold each
+* node within 30 mV of its rail when p1e falls or the dummies kick preb.
+.subckt clockgen_predrv sb x xb vdd vss
+xi1 sb xa vdd vss clockgen_inv wn=0.3u wp=0.6u
+xi2 xa xm vdd vss clockgen_inv wn=0.9u wp=1.8u
+xi3 xm x vdd vss clockgen_inv wn=2.9u wp=7.6u           $ 85 to 200 ps on pre, ff_cold to ss_hot
+xi4 sb xbm vdd vss clockgen_inv wn=0.3u wp=0.6u         $ sets the lag of preb
+xi5 xbm xb vdd vss clockgen_inv wn=2.8u wp=6u
+xca xa vss cap_cmim w=1.6u l=1.6u                        $ 4 fF
+xcm xm vss cap_cmim w=2.2u l=2.2u                        $ 7 fF
+xcbm xbm vss cap_cmim w=2.2u l=2.2u                      $ 7 fF
+xcx x vss cap_cmim w=4.2u l=4.2u                         $ 26 fF against the 10 fF from p1e
+xcxb xb vss cap_cmim w=3u l=3u                           $ 13 fF
+.ends clockgen_predrv
+
 .subckt clockgen clk p1 p1b p1e p1eb pre preb p1d p1db p2 p2b p2e p2eb pc pcb vdd vss
 
 * CLOCK INPUT
@@ -106,7 +125,7 @@ xpc n2d n2 pc_sb vdd vss clockgen_nand                  ; n2 falls first
 * DRIVER INPUT LOADS
 xcl1 p1int_b vss cap_cmim w=1.6u l=1.6u                  $ 4 fF
 xcl2 p1e_sb vss cap_cmim w=1.6u l=1.6u
-xcl3 pre_sb vss cap_cmim w=1.6u l=1.6u
+xcl3 pre_sb vss cap_cmim w=2.6u l=2.6u                   $ 10 fF, delays pre to start with p1
 xcl4 p1d_sb vss cap_cmim w=1.6u l=1.6u
 xcl5 p2_sb vss cap_cmim w=1.6u l=1.6u
 xcl6 p2e_sb vss cap_cmim w=1.6u l=1.6u
@@ -115,14 +134,12 @@ xcl7 pc_sb vss cap_cmim w=1.6u l=1.6u
 * OUTPUT DRIVERS
 * Sized for 80 to 200 ps edges from ff_cold to ss_cold. p1d and p1db are four
 * times the size their gate loads need, because the bootstraps' boosted nodes
-* couple back onto them. preb drives the dummies on the bootstraps' floating
-* nodes tn and cm, whose channels kick it at every edge, so its last stage is
-* twice the size its load needs.
+* couple back onto them.
 * p2eb has no load in the stage, and pc drives only the sub-ADC's deadline,
 * so their drivers are small enough to be loaded by their wires.
 xdrp1 p1int_b p1 p1b vdd vss clockgen_driver wn=5.4u wp=12u wnb=5.4u wpb=12u
 xdrp1e p1e_sb p1e p1eb vdd vss clockgen_driver wn=1.4u wp=3u wnb=0.65u wpb=1.2u
-xdrpre pre_sb pre preb vdd vss clockgen_driver wn=0.75u wp=1.5u wnb=0.9u wpb=1.6u
+xdrpre pre_sb pre preb vdd vss clockgen_predrv
 xdrp1d p1d_sb p1d p1db vdd vss clockgen_driver wn=4.8u wp=11.2u wnb=8u wpb=17.2u
 xdrp2 p2_sb p2 p2b vdd vss clockgen_driver wn=3u wp=7.5u wnb=1.8u wpb=4.5u
 xdrp2e p2e_sb p2e p2eb vdd vss clockgen_driver wn=1.1u wp=2.4u wnb=0.3u wpb=0.6u
