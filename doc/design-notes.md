@@ -70,6 +70,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The sub-ADC still kicks 50.6 mV below vss at ff_cold (stress bench).** At regeneration the losing StrongARM output dips below vss. Minimum reset devices gave 74 mV, an equaliser at reset with 3 fF output capacitors 56.6 mV, 5 fF 51.3 mV, and 6 fF 50.6 mV. The row stands open.
 - **The sub-ADC's input PMOS passed the supply by 55.4 mV at ss_cold (stress bench, schematic).** The rising pcb lifted the floating comparator tail 39 mV above vdd through the tail device's gate overlap, while the over-range tone held clp 14 mV below vss. A 7 fF capacitor on each tail brings it to 46.4 mV. At ff_cold the force device then saw 51.7 mV, because the falling pcb leaves both outputs below vss while pc lifts forceb. forceb now carries 12 fF (49.5 to 49.8 mV). It is not larger because a larger capacitor delays the deadline, which is already 1.73 ns after pc at ss_cold.
 - **The subadc bench took 1.4 to 2.0 minutes a run.** reltol of 1e-3 in the bench cut a run at ss_cold from 130 s to 61 s, and 12 conversions without the MDAC on a shorter period reached 25 s but moved a sample's low threshold by 18 mV with 2 ns of tracking. With 5 ns of tracking and one warm-up conversion it takes about 38 s at ss_cold under load, against a share of 24 s.
+- **pre overshot both rails by 39 to 66 mV at every corner, in every conversion (stress bench, extracted sampler).** Three causes, found on a short copy of the stress bench (30 ns ramp, 170 ns). In the shared driver preb came through one stage fewer than pre and switched 114 ps (ff_cold) to 278 ps (ss_cold) before it, so the falling preb kicked pre, still held high, over vdd through their 10 fF of coupling. At the end of p1, p1e fell while pre was held low by a 0.75 um NMOS and coupled 10.5 fF onto it (-51 mV at tt, -63 mV at ff_cold). And pre's edges were 310 ps (tt) to 440 ps (ss_cold), outside the 80 to 200 ps of a switch gate. pre and preb now have a driver of their own (clockgen_predrv): a last stage of 2.9/7.6 um into 26 fF on pre, 2.8/6 um into 13 fF on preb, and a small first stage on the preb side that keeps preb 10 to 80 ps behind pre, so the node still at its rail is never kicked past it. pre's edges are 86 to 196 ps, and it passes the rails by 9.7 to 25.9 mV (stress bench, sim). Thirteen sizings were tried on the short bench. A driver that put pre 63 to 87 ps ahead of p1 was dropped, a preb 80 to 172 ps behind pre was kicked 28.7 mV past vdd, and 15 fF on the shared input cut the tt gap before p1d from 0.32 to 0.27 ns. Stage ff_cold: pre_gap_ns 0.236, nonoverlap_ns 0.535. vgs: precharge_err_mv 14.05 (tt) and 38.90 mV (ss_cold), against 27.8 and 52.0 before, since the faster pre edge leaves more of the pulse for the precharge.
 
 ## Whole stage
 
