@@ -50,6 +50,12 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **A clock-gated NMOS lifting c after pre (766 to 794 mV) and an NMOS follower on gm (299.5 mV) were tried and dropped.** The first saw p1d fall under a boosted source, and the second's drain at vdd met the gate-to-bulk check while vg was between vdd and vdd + 0.3 V.
 - **The sampling switches still pass the supply at ss_cold with the over-range tone (sampler_stress bench, 57.6 mV on the schematic).** As vg rises from VIN at p1d, and again as it falls at the end of p1, it passes VIN + 0.3 V while the channel sits at VIN and is not yet inverted, so the rule counts the gate-to-bulk voltage. At 1.08 V that exceeds vdd + 50 mV whenever VIN is above about 0.83 V, and the tone reaches 0.84 V at the node. No change to the bootstrap removes this, since any NMOS switch whose gate moves from VIN to VIN + vdd passes through that state. On the extracted core the drawn sampler reads 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot) and 41.1 mV (ff_cold) (sampler_stress bench, CI run), so the row stands open at ss_cold, and the planted layout fault, which needs the row to pass first, cannot be caught yet.
 - **The n-well on p is forward-biased during the supply ramp (476 to 737 mV, stress bench, schematic).** p lags vdd on the ramp, so the vdd diffusion of the charger PMOS forward-biases the well. The well switch that follows the higher of p and VIN is not built yet.
+- **The charger's n-well on p is forward-biased in every conversion, not only on the ramp (stress bench after 650 ns, extracted core).** At tt p falls about 228 mV below vdd some 3 ns after every fall of clk, so the vdd drain of the charger xmch forward-biases its well on p by 228 (tt), 176 (ss_cold), 184 (ss_hot) and 277 mV (ff_cold), and vg, which lags p as q falls, lifts the drain of the precharge PMOS above the same well by 99 to 128 mV. Two causes add. The boost delivers Cg VGS from the boost capacitor to the gate node, and that charge goes into q when the gate is pulled down, so the capacitor ends each conversion short by vdd Cg/(Cb + Cg), about 90 mV at tt, until the charger refills it. And xmt still joins p to vg while the pull-down runs vg into q, a crowbar from top plate to bottom plate. Sequencing alone cannot reach 50 mV because of the first part, so the seven PMOS on p need a well that follows the higher of p and vdd. Attempts, each on a shortened stress deck (100 ns ramp) at ff_cold with the extracted core, worst bootstrap junction in operation:
+  - A well switch, p to w gated by z (1 um) and vdd to w gated by vg (4 um), 7 fF on gm: 122 mV. z's channel track beside w kicked the well down at p1d.
+  - With xmzu at 1 to 2 um, the well switch's sizes moved (0.5 to 3 um and 4 to 8 um), 19 to 40 fF on w and the well on its own track beside vdd: 97 to 126 mV.
+  - z pulled to vdd at the fall of p1 through a device on p1, or xmzd cut by p1: vg to q reached 83 to 134 mV past the supply and c rose 84 to 109 mV above the well. Dropped.
+  - The well switch (2 um and 4 um, 40 fF on w), xmzu at 2 um and xmq cut from 6 um to 2 um so q falls after xmt has opened: 61.9 (tt), 70.1 (ss_cold), 60.1 (ss_hot) and 75.7 mV (ff_cold) on the full stress bench, DRC clean and LVS matched. But the gate of the vdd-side switch and the wider xmzu load vg with a capacitance that moves with VIN, so dvgs_mv rose to 19.5 to 20.4 mV against 20 (today 8.2 to 10.8), the precharge error to 41 to 69 mV, and the slower q left the sampling switches 65.2 mV gate to body at ss_hot in sampler_stress (today 48.8). It was not kept.
+  The well switch needs gates that do not load vg with a VIN-dependent capacitance and an edge that turns the p-side switch off before q falls, which none of the bootstrap's own phases gives. The rows stay open with the landed bootstrap.
 - **The sampler bench ran past 13 minutes a corner with 128 samples.** The record is now 64 samples with 31 cycles (9.6875 MHz) and two warm-up conversions. A 250 ps print step saved only about 10 percent, so the step stays at 100 ps.
 
 ## Clock generator, sub-ADC and MDAC switches
