@@ -85,6 +85,12 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The stage bench took over 35 minutes of CPU.** A 20 ps print step caps ngspice's internal step at 20 ps. The step is 0.5 ns, and the local truncation error sets the step on the edges. The run takes 16 minutes at tt.
 - **The second stage run read a gain of 1.0074 on both the input and the reference terms.** Once p2 fell, the next-stage load's own track switches injected a charge that depends on the output level onto its floating top plates, and the bottom plates' parasitic turned part of it into a change of the plate difference. The next stage never sees this, because its held charge is fixed at the fall of p2e. The residue is now read halfway between the falls of p2e and p2, while the load still follows the output.
 - **The residue error at ss_cold was 1.06 mV, and swung by about 1 mV around zero residue.** Only ss_cold showed it, so the suspect was the next-stage load's track gate (6 um NMOS at minimum length with a 12 um PMOS), at its weakest with both outputs near mid-supply. A level-dependent share of the load's bottom-plate switch charge can then leave through the top plates when p2e falls. The load's track NMOS is now 12 um at L = 0.5 um and its bottom-plate switches are 2 um, which removed the error. The residue error is now 0.24 to 0.31 mV at every corner (stage bench, sim).
+- **The summing nodes step below vss at the start of p2 with the over-range tone, to -140 mV (xn) and -111 mV (xp) at ss_cold, -63 mV at ss_hot (stress bench, extracted core).** The drains of the bottom-plate switches are then up to 140 mV forward. On a short copy of the stress deck at ss_cold the cause is not the plate step alone. In p1 the OTA runs open loop, and xp and xn differ by 4 to 10 mV while the plates track the input, so the OTA drives its outputs against the 2.7 kohm output reset (0.45 and 0.72 V at the end of p1). In the gap before p2 the reset is off and the outputs slew on to 0.14 and 0.80 V. At p2 the Cf plate, near 0.86 V, falls onto that output, and with the Cs plates floating until the selects arrive (6.8 ns into p2 at ss_cold) the summing node follows about 0.72 of the step. An earlier decision cannot help, since the minimum comes 0.7 ns into p2, and a default at D = 0 adds Cs (vcm - VIN) in the same direction. Attempts (stress bench in operation and stage bench, sim):
+  - The first-stage outputs of the OTA shorted outside p2 (quick deck, ss_cold): the minimum rose from -140 to +67 mV. This needs a port of the OTA core that every OTA bench and both OTA fault patches name, and was not carried further.
+  - A default select with every Cs plate on vrefp, from the start of p2 only: -157 mV at ss_cold, because it arrived about 0.8 ns after the step. With the output reset held through the gap as well: -94 mV.
+  - The default from the end of p1 until the decision, with the reset through the gap: the summing nodes stayed at +100 mV or more at every corner, but the residue error rose to 0.611 mV at ss_cold and 0.549 mV at ss_hot (from 0.251 and 0.266), because the OTA is driven toward twice the input until the decision, and the sampling switches reached 64.2 mV gate to body at ss_hot.
+  - The default ending one delay into p2, the vrefp switches as stacks whose second device opens only in p2: +58.9 mV at ss_cold and every summing-node junction reverse-biased, with residue errors of 0.262 to 0.322 mV. But the stacks' inner nodes were kicked 200 to 276 mV above vdd at the end of p2, the floating Cs plates rose to 1.151 V after the default, 70.9 mV past the supply, and the new gate's inner node 61 mV. forward_operation_mv rose to 275.8 mV at ss_cold. Not kept.
+  The short of the OTA's first stage outside p2 is the fix at the cause, and the rows stay open until it is built with its benches.
 
 ## Layout of the sampler
 
