@@ -2,15 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work against the requirements alone, and again after the
-first transistor cut. Each finding is a case that the plan or the first cut failed. DR, R2 and R3
-findings were worked as hand estimates without simulation; L findings come from the clean-clone
-run of the first cut. The fix, the test or run that answers the finding, and its result are kept
+first transistor cut, and once more after the whole specification was built. Each finding is a
+case that the plan or the built stage failed. DR, R2, R3 and R4 findings were worked as hand
+estimates without simulation; L findings come from the clean-clone run of the first cut, and M
+findings from the clean-clone run of 1207e6c. The fix, the test or run that answers the finding, and its result are kept
 in the table below.
 
 Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit
-d12d4be, which runs ``signoff run`` on both configurations in signoff/. The runs of 54efe68,
-23fba71 and f88430c gave the same figures but the SNDR (at most 0.012 dB apart), and the analog
-figures are those of the earlier runs of c2d27b8 and 9a2cb7b; "sim" is ``signoff sim
+0a446f8, which runs ``signoff run`` on both configurations in signoff/; "run of d12d4be" is the
+clean-clone run before the bench cuts and the pre driver of that commit. "sim" is ``signoff sim
 signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
 (doc/crossed_corners.md). Open rows stand in signoff/pending.
 
@@ -31,9 +31,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - PMOS gate driven inside the bootstrap (low in pre, on node P after), n-well on P. NMOS
        reaches the gate through the vdd-gated xmtg. pre ends before p1d.
      - vgs bench (vg_track_err_mv, precharge_err_mv); stress bench
-     - VGS varies by 8.6 to 10.8 mV over the input range at the end of tracking on the extracted
+     - VGS varies by 8.2 to 10.6 mV over the input range at the end of tracking on the extracted
        core, so the PMOS no longer drains the boost capacitor (vgs bench, CI run). The precharge
-       error is 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot) and 29.5 mV (ff_cold) against 5 mV: open.
+       error is 14.0 (tt), 38.9 (ss_cold), 16.2 (ss_hot) and 14.5 mV (ff_cold) against 5 mV: open.
        The gate of the precharge devices stays within the supply on the extracted sampler at tt,
        ss_hot and ff_cold (sampler_stress bench, CI run).
    * - DR2
@@ -42,7 +42,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - Summing and comparator nodes reset to vrefn. D = 0 splits Cs between the references.
        Longer channels or transmission gates where 0.35 to 0.85 V must pass.
      - ron and ron_mdac benches; vgs bench at ss_cold
-     - Sampling switch 29.2 ohm at mid-range at ss_hot on the extracted core (ron bench, CI run),
+     - Sampling switch 29.1 ohm at mid-range at ss_hot on the extracted core (ron bench, CI run),
        and 14.5 to 31.1 ohm at the six crossed corners. Flip gate 948 ohm, output reset 2.7 kohm,
        reference switches 497 and 325 ohm at ss_cold. The precharge gate is still too slow near 0.55
        V (DR1).
@@ -51,7 +51,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - One switch per separately switched plate group, all on the half's boosted gate.
      - stage bench; sampler bench
-     - Residue error 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot) and 0.281 mV (ff_cold) on the
+     - Residue error 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot) and 0.271 mV (ff_cold) on the
        extracted core, 0 code errors at every corner (stage bench, CI run). The stage bench does not
        print the reference currents over p2.
    * - DR4
@@ -68,7 +68,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - Phase margin of 65 degrees by design, GBW of 200 MHz at ss_hot, 72 dB over the swing at
        ss_cold.
      - ota_step bench (settling every corner, dc_gain at ss_cold)
-     - gain_min_db is 76.4 dB at ss_cold and step_err_mv 0.0205 mV or less at every corner (ota_step
+     - gain_min_db is 76.4 dB at ss_cold and step_err_mv 0.0206 mV or less at every corner (ota_step
        bench, CI run, extracted sampler).
    * - DR6
      - A fixed reference-select delay switched on the previous D at ss_cold.
@@ -97,10 +97,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        and settling come from block runs.
      - model bench at tt with noise on and off; tests/test_measure.py and tests/test_model.py (a
        residue paired with another conversion's D must fail)
-     - Both tests pass. At tt the model's SNDR is 56.78 dB with noise and 60.25 dB without it, and
-       the agreement, with noise and comparator offsets off, is 0.137 mV (0.131 to 0.160 mV over
-       the corners, against 0.3). The model's largest residue error is 0.151 mV against the
-       transistors' 0.241 mV on the same eight conversions (model bench, CI run, extracted core).
+     - Both tests pass. At tt the model's SNDR is 56.78 dB with noise and 60.25 dB without it (model
+       bench, run of d12d4be), and the agreement, with noise and comparator offsets off, is 0.136 mV
+       (0.126 to 0.160 mV over the corners, against 0.3; model bench, CI run, extracted core).
        Charge injection and kick enter as an offset for each D from three calibration conversions
        of the same run, which are not among the eight.
    * - DR9
@@ -118,12 +117,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 273 bench-minutes in the clean-clone run of d12d4be with nothing else on the machine, over
-       the 200 of the plan: subadc 65, stage 58, sampler 53, stress 28, startup 18, vgs 16, model 16
-       (tools/bench_minutes.py). The same benches took 285, 229 and 298 in the runs of 54efe68,
-       23fba71 and f88430c, so the figure moves by a quarter from run to run. .ci/run took 40 to 48
-       minutes on 8 cores. Open (signoff/pending,
-       ci_time).
+     - 231 bench-minutes of benches and 31 of faults in the CI run, 262 against the plan's 200 with
+       faults (273 of benches alone in the run of d12d4be). .ci/run took 44 minutes on 8 cores.
+       Open (signoff/pending, ci_time); see M1.
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
@@ -146,8 +142,8 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        ratio's sigma is 0.069 percent. The model's term uses 0.078 percent for the differential
        ratio (the kit's 1 percent um over the square root of 82.4 um2, over the square root of 2
        for two independent halves), at the worst point of its 3-sigma circle with the Cs split.
-       Mismatch alone takes the SNDR from 61.4 to 59.6 dB at ss_hot, and the whole SNDR is 56.27
-       dB there (model bench, CI run).
+       Mismatch alone takes the SNDR from 61.4 to 59.6 dB at ss_hot (model bench, run of d12d4be),
+       and the whole SNDR is 56.28 dB there (model bench, CI run).
    * - R2.1
      - The next stage had no sampling edge of its own. Sampling 0.2 ns after the flip switches
        opened would cost about 1.3 mV at the residue.
@@ -155,35 +151,32 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - Output phase p2e falls before p2 at every corner and is the next stage's sampling edge.
        The residue is read on the next-stage load after that edge.
      - stage bench (p2e_lead row, residue held by the next-stage load)
-     - p2e leads p2 by 0.38 ns at ff_cold and 0.60 to 1.01 ns elsewhere (stage bench, CI run), and
-       by 0.41 ns or more at the crossed corners.
+     - p2e leads p2 by 0.38 ns at ff_cold and 0.61 to 1.02 ns elsewhere (stage bench, CI run), and
+       by 0.41 ns or more at the crossed corners (before the pre driver changed).
    * - R3.1
      - The CI table could not hold with the benches as described (about 310 bench-minutes).
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 273 bench-minutes in the clean-clone run of d12d4be with nothing else on the machine, over
-       the 200 of the plan: subadc 65, stage 58, sampler 53, stress 28, startup 18, vgs 16, model 16
-       (tools/bench_minutes.py). The same benches took 285, 229 and 298 in the runs of 54efe68,
-       23fba71 and f88430c, so the figure moves by a quarter from run to run. .ci/run took 40 to 48
-       minutes on 8 cores. Open (signoff/pending,
-       ci_time).
+     - 262 bench-minutes with faults in the CI run against 200. Open (signoff/pending, ci_time); see
+       M1 and R4.5.
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
      - high
      - Every floating n-well follows the higher of the nodes its p+ diffusions touch.
      - stress bench over the power-up ramp, worst three devices named
-     - Open: the well switch is not built. The charger PMOS's well on P is 483 to 664 mV forward
-       during the supply ramp, because P lags vdd (stress bench, CI run).
+     - Open: the well switch is not kept. The charger PMOS's well on P is 482 to 664 mV forward
+       during the supply ramp, because P lags vdd (stress bench, CI run). Four well switches were
+       tried for operation (M2); the ramp is taken up with the power-down mode.
    * - R3.3
      - The VGS budget left out the terms that broke the first cut.
      - high
      - VGS split into precharge error, boost step, droop and an extraction allowance, each
        printed by the vgs bench.
      - vgs bench at every corner, on the extracted core
-     - On the extracted core dvgs_mv is 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot) and 10.8 mV (ff_cold)
+     - On the extracted core dvgs_mv is 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.6 mV (ff_cold)
        (vgs bench, CI run), after the bootstrap was drawn as one compact group with its inner nets
-       on short tracks. The precharge error, 27.8 to 52.0 mV, stays open (DR1).
+       on short tracks. The precharge error, 14.0 to 38.9 mV, stays open (DR1).
    * - R3.4
      - Layout wiring can unbalance Cs and Cf by more than the residue budget.
      - high
@@ -191,10 +184,10 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        strap above it, with no plate riser under it.
      - residue row on the extracted core; the extracted coupling of the summing node; the model's
        agreement row, with Cs/Cf read from the extracted netlist at each corner
-     - The model reads Cs/Cf as 0.99976 to 0.99980 and agrees with the transistors within 0.160 mV
-       at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
+     - The model reads Cs/Cf as 0.99976 to 0.99980 (model bench, run of d12d4be) and agrees with the
+       transistors within 0.160 mV at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
        fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit gave 4.8,
-       5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.251 to 0.281 mV on the
+       5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.250 to 0.271 mV on the
        extracted core, 0 code errors at every corner (stage bench, CI run).
    * - R3.5
      - The start-up row could never fail.
@@ -213,19 +206,18 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        tapered drivers, threshold switches that hold past p2, the bootstrap on the topology of
        Eo et al., Fig. 4.
      - stress bench, every corner, worst three devices and a count by block
-     - excess_mv is 53.6 (tt), 65.7 (ss_cold), 57.4 (ss_hot) and 62.8 mV (ff_cold), and forward_mv
-       482.6 to 664.2 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
-       first cut. At ss_cold 3 of 546 devices pass 50 mV on the oxide row (the pre driver and the
-       two devices on pre, kicked past the rail) and 61 on the junction row: the sampler 50 (the
-       charger's well on P during the ramp), the OTA 2, the MDAC 2, the clock generator 3, the
-       next-stage load 4. Open.
+     - excess_mv is 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot) and 58.6 mV (ff_cold), and forward_mv
+       482.4 to 664.1 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
+       first cut. At ff_cold 2 of 546 devices pass 50 mV on the oxide row (the bootstraps' gm
+       pull-ups, M4) and 68 on the junction row: the sampler 52, the OTA 10, the MDAC 4, the
+       next-stage load 2. Open.
    * - L2
      - VGS variation 27.6 mV at ss_hot; precharge error 15.6 mV at ss_cold.
      - high
      - New bootstrap, 1.8 pF boost capacitor, smaller devices on the boosted nodes.
      - vgs bench, every corner
-     - On the extracted core dvgs_mv is 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot) and 10.8 mV (ff_cold)
-       (vgs bench, CI run). The precharge error is 27.8 to 52.0 mV, open (DR1).
+     - On the extracted core dvgs_mv is 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.6 mV (ff_cold)
+       (vgs bench, CI run). The precharge error is 14.0 to 38.9 mV, open (DR1).
    * - L3
      - The vgs bench loaded the plates with ideal switches.
      - medium
@@ -253,7 +245,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - 40 levels in a fixed scrambled order (every seventh level of the sorted list), so the
        residue jumps by 0.28 V at least and 0.42 V on average.
      - stage bench, every corner
-     - Residue error 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot) and 0.281 mV (ff_cold) on the
+     - Residue error 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot) and 0.271 mV (ff_cold) on the
        extracted core, 0 code errors at every corner (stage bench, CI run). Each level now steps 2
        ns after the clock rises, once the next stage has taken the previous residue; a step 0.3 ns
        before that edge had cost up to 1.6 mV.
@@ -263,7 +255,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - The decision latches start from .ic and one warm-up conversion runs first.
      - subadc bench, 80 runs
-     - All 80 runs finish. |mean| + 3 sigma is at most 40.5 mV (+VREF/4) and 36.1 mV (-VREF/4), both
+     - All 80 runs finish. The absolute mean plus 3 sigma is at most 39.4 mV (+VREF/4) and 35.5 mV (-VREF/4), both
        at ff_cold, against 60 mV (subadc bench, CI run, extracted sampler).
    * - L8
      - No run had driven a comparator to its deadline.
@@ -278,3 +270,87 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - One folder, doc/, and this one table.
      - (files)
      - Done.
+   * - R4.2
+     - No transistor can hold a floating well below its threshold on the supply ramp, so one
+       stress figure over the whole run hides what happens in operation.
+     - high
+     - The stress post prints the oxide and junction figures on the ramp (before 650 ns) and in
+       operation apart, with the worst three devices and a count by block of each; project rows
+       oxide_operation and junctions_operation hold operation to 50 mV at every corner.
+     - stress bench, every corner; tests/test_measure.py (a fault placed on either side of the
+       boundary, a boundary past the run)
+     - The tests pass. In operation the oxide is 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot) and 58.6
+       mV (ff_cold), and the junctions 227.4, 175.9, 183.8 and 276.6 mV; on the ramp 50.6, 48.9,
+       45.5 and 53.5 mV, and 539.1, 664.1, 563.7 and 482.4 mV (stress bench, CI run). Both
+       operation rows are open (M2, M3, M4). The ramp's three attempts and the 20 us ramp come
+       with the power-down mode.
+   * - R4.5
+     - The CI table could not hold its 200 bench-minutes with the faults' reruns in it.
+     - high
+     - Each line from the slowest recorded run at ss_cold, the faults line holding every bench that
+       a fault reruns, a reserve of 12.
+     - tools/bench_minutes.py, which prints every line with its budget, faults included
+     - Measured against budget in the CI run: stage 26/32, subadc 52/26, sampler 28/26, stress
+       35/18, startup 25/12, model 21/14, vgs 19/10, sampler_stress 11/10, ota_step, ota_loop, ron
+       and deadline 11/8, logic and flow 2/4, faults 31/26; 262 in all. Open (ci_time); see M1.
+   * - M1
+     - CI took 48.6 minutes on 8 cores, about 266 bench-minutes of benches and 33 of faults
+       against 200, past the 120-minute limit on a machine with 2 cores.
+     - high
+     - The stage bench at reltol 1e-3 (the same D everywhere, no residue moved by more than 45
+       uV at ss_cold), the subadc bench with trapezoidal integration (the same thresholds in the
+       nominal run and four mismatch samples), the sampler bench on 32 samples of a 9.375 MHz tone
+       with trapezoidal integration. Trapezoidal integration or reltol 1e-3 on the stress bench
+       moved its overshoot by 1.8 and 3.2 mV, and on the startup bench gained nothing, so they were
+       not kept. No row lost a corner or a mismatch sample.
+     - tools/bench_minutes.py on the CI run; the whole .ci/run time
+     - 231 bench-minutes of benches and 31 of faults, 262 in all, and 44 minutes on 8 cores (CI
+       run). stage 58 to 26, subadc 65 to 52, sampler 53 to 28 against the run of d12d4be; the
+       other benches ran a quarter to a third longer a run with the same content. About 131
+       minutes on 2 cores. Open (ci_time).
+   * - M2
+     - The charger's n-well on P is 177 to 277 mV forward after every fall of clk, not only on the
+       ramp, because P falls below vdd as the gate charge returns into q.
+     - high
+     - Tried: a well on the higher of P and vdd (p side gated by z, vdd side gated by vg), in four
+       versions, with xmzu widened and q slowed so xmt opens before P falls. The best gave 60 to
+       76 mV, DRC clean and LVS matched, but loaded vg with a VIN-dependent capacitance (dvgs_mv
+       19.5 to 20.4 mV against 20) and left the sampling switches 65.2 mV gate to body at ss_hot
+       (sampler_stress). Not kept (doc/design-notes.md).
+     - stress bench, junctions_operation; vgs; sampler_stress
+     - Open: 227.4 (tt), 175.9 (ss_cold), 183.8 (ss_hot), 276.6 mV (ff_cold) in operation (stress
+       bench, CI run), 24 to 30 devices of the sampler past 50 mV. signoff/pending
+       (junctions_operation, junctions).
+   * - M3
+     - At the start of p2 with the over-range tone the summing nodes reach -140 mV at ss_cold and
+       -63 mV at ss_hot, forward-biasing the bottom-plate switches' drains.
+     - high
+     - Cause found: the open-loop OTA drives its outputs to 0.14 and 0.80 V in p1 and the gap, and
+       the flipped Cf plate lands there. Tried: a default select of every Cs plate on vrefp from
+       p2 (-157 mV), with the output reset held through the gap (-94 mV), the default from the end
+       of p1 (+100 mV, but residue 0.611 mV at ss_cold), and the default ending one delay into p2
+       with stacked vrefp switches (+58.9 mV, but new 200 to 276 mV junctions). A short of the
+       OTA's first stage outside p2 gave +67 mV on a quick deck and is the fix at the cause; it
+       needs a port that every OTA bench and fault patch names, and is not built.
+     - stress bench in operation; stage bench for the residue
+     - Open: x53 at 139.5 mV forward at ss_cold in operation (stress bench, CI run).
+       signoff/pending (junctions_operation).
+   * - M4
+     - pre overshoots both rails by 39 to 66 mV at every corner; gm of the bootstrap is kicked 59
+       mV above vdd at ff_cold.
+     - medium
+     - pre and preb have a driver of their own, preb kept 10 to 80 ps behind pre so the node still
+       at its rail is never kicked past it, and pre's edges 86 to 196 ps into 26 fF. gm: 19 fF on
+       gm was tried inside the M2 well switch (40.2 mV at ff_cold) but not kept with it.
+     - stress bench, every corner; stage and vgs benches for the phase order and precharge
+     - pre passes the rails by 9.7 to 25.9 mV (stress bench, sim), and no clock-generator device
+       passes 50 mV in the CI run; pre_gap_ns 0.23 ns at ff_cold, precharge error 14.0 to 38.9 mV
+       against 27.8 to 52.0 before (CI run). gm is open: 53.1 mV at tt and 58.6 mV at ff_cold
+       (x147, x152; oxide_operation, oxide_stress).
+   * - M5
+     - In a fresh clone ``make`` stopped at once, because no GDS of the sampler was there.
+     - high
+     - ``make`` and ``make sim`` draw the sampler first.
+     - ``make`` in a fresh clone of 0a446f8 with an empty HOME
+     - It drew the sampler, ran the stage bench at tt in 6 minutes and printed its figures
+       (residue 0.25 mV, 0.739 mW, 0 code errors), exit 0.

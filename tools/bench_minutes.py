@@ -7,7 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 # CI budget in bench-minutes, a line for one bench or a group, summed over corners and samples.
-# Faults and the reserve have lines too, but no run folder here shows a fault's reruns.
+# The faults line takes every bench run of every planted fault; the reserve of 12 has no runs.
 BUDGET = {
     "stage": (["stage"], 32),
     "subadc": (["subadc"], 26),
@@ -21,6 +21,7 @@ BUDGET = {
     "powerdown": (["powerdown"], 2),
     "logic and flow": (["logic", "flow"], 4),
 }
+FAULTS_BUDGET = 26
 
 
 def minutes(folder):
@@ -38,6 +39,8 @@ def minutes(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", nargs="+", default=["build/signoff/stage/spec", "build/signoff/sampler/spec"])
+    parser.add_argument("--faults", nargs="*", default=["build/signoff/stage/faults", "build/signoff/sampler/faults"],
+                        help="folders whose */run/spec hold the planted faults' reruns")
     arguments = parser.parse_args()
     table = defaultdict(dict)
     folders = [folder for runs in arguments.runs for folder in sorted(Path(runs).glob("*/*"))]
@@ -66,6 +69,11 @@ def main():
     for line, (benches, budget) in BUDGET.items():
         spent = sum(sum(values) for bench in benches for values in table.get(bench, {}).values())
         print(f"| {line} | {budget} | {spent:.0f} |")
+    fault_runs = [folder for faults in arguments.faults for folder in sorted(Path(faults).glob("*/run/spec/*/*"))]
+    fault_minutes = [value for folder in fault_runs if folder.is_dir() and (value := minutes(folder)) is not None]
+    print(f"| faults | {FAULTS_BUDGET} | {sum(fault_minutes):.0f} |")
+    spent = sum(sum(sum(values) for values in runs.values()) for runs in table.values()) + sum(fault_minutes)
+    print(f"| all | {sum(budget for _, budget in BUDGET.values()) + FAULTS_BUDGET} and a reserve of 12 | {spent:.0f} |")
     unlisted = sorted(set(table) - {bench for benches, _ in BUDGET.values() for bench in benches})
     if unlisted:
         print(f"benches with no line: {', '.join(unlisted)}", file=sys.stderr)

@@ -24,25 +24,25 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit d12d4be, the last to change a cell, bench, model, logic or the layout script, which runs `signoff run` on signoff/stage.toml and signoff/sampler.toml. The runs of 54efe68, 23fba71 and f88430c gave the same figures but the SNDR, which moved by at most 0.012 dB when the model came to choose its mismatch point on the clean tone. The analog figures are also those of the runs of c2d27b8 and 9a2cb7b, before the model and the logic were added. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 0a446f8, the last to change a cell, bench, measurement or configuration, which runs `signoff run` on signoff/sampler.toml and signoff/stage.toml. The commits after it change documents only. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. signoff prints "met on the schematic" for every row of the stage configuration, because the other blocks are schematics. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Sampler SFDR, 9.6875 MHz tone, 64 samples | at least 66 dB, every corner | 102.5 (tt), 98.1 (ss_cold), 95.9 (ss_hot), 109.0 dB (ff_cold) | extracted | sampler bench, CI run |
-| Sampler SFDR at tt (stretch) | at least 72 dB | 102.5 dB | extracted | sampler bench, CI run |
-| Switch VGS variation over the input range | at most 20 mV, every corner | 9.9 (tt), 8.6 (ss_cold), 9.4 (ss_hot), 10.8 mV (ff_cold); the 10 mV stretch misses at ff_cold | extracted | vgs bench, CI run |
-| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.256 (tt), 0.251 (ss_cold), 0.266 (ss_hot), 0.281 mV (ff_cold) | extracted | stage bench, CI run |
+| Sampler SFDR, 9.375 MHz tone, 32 samples | at least 66 dB, every corner | 107.5 (tt), 91.1 (ss_cold), 91.1 (ss_hot), 100.5 dB (ff_cold) | extracted | sampler bench, CI run |
+| Sampler SFDR at tt (stretch) | at least 72 dB | 107.5 dB | extracted | sampler bench, CI run |
+| Switch VGS variation over the input range | at most 20 mV, every corner | 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot), 10.6 mV (ff_cold); the 10 mV stretch misses at ff_cold | extracted | vgs bench, CI run |
+| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot), 0.271 mV (ff_cold) | extracted | stage bench, CI run |
 | Conversions missing the ideal code by more than 1 LSB | 0, every corner | 0 of 40 at every corner | extracted | stage bench, CI run |
-| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | worst 40.5 mV (+VREF/4) and 36.1 mV (-VREF/4), both at ff_cold | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
+| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | worst 39.4 mV (+VREF/4) and 35.5 mV (-VREF/4), both at ff_cold | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
 | Differential and common-mode phase margin | at least 55 degrees, every corner | 67.5 to 76.4 and 70.5 to 77.0 degrees | extracted sampler, schematic OTA | ota_loop bench, CI run |
 | OTA bias and CMFB start-up | at most 2000 ns, every corner | 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot), 150.3 ns (ff_cold) | extracted | startup bench, CI run |
-| Power | at most 1.4 mW at tt | 0.73 mW | extracted | stage bench, CI run |
-| Oxide stress over the supply | at most 50 mV, every corner | 53.6 (tt), 65.7 (ss_cold), 57.4 (ss_hot), 62.8 mV (ff_cold), open | extracted | stress bench, CI run |
-| Junction forward bias | at most 50 mV, every corner | 539.5 (tt), 664.2 (ss_cold), 563.1 (ss_hot), 482.6 mV (ff_cold), open | extracted | stress bench, CI run |
+| Power | at most 1.4 mW at tt | 0.74 mW | extracted | stage bench, CI run |
+| Oxide stress over the supply | at most 50 mV, every corner | 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot), 58.6 mV (ff_cold), open | extracted | stress bench, CI run |
+| Junction forward bias | at most 50 mV, every corner | 539.1 (tt), 664.1 (ss_cold), 563.7 (ss_hot), 482.4 mV (ff_cold), open | extracted | stress bench, CI run |
 | Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot), 41.1 mV (ff_cold); ss_cold open | extracted | sampler_stress bench, CI run |
 | DRC and LVS of the drawn sampler | 0 errors, match | 0 errors, match | layout | signoff/sampler.toml, CI run |
-| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.78 (tt), 56.67 (ss_cold), 56.27 (ss_hot), 56.86 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
-| Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.137 (tt), 0.131 (ss_cold), 0.132 (ss_hot), 0.160 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
+| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.78 (tt), 56.69 (ss_cold), 56.28 (ss_hot), 56.86 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
+| Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.136 (tt), 0.128 (ss_cold), 0.126 (ss_hot), 0.160 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
 | Stage-code logic against the model's vectors | 0 failures | 0 of 309 vectors | RTL in Icarus | logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic bench, CI run |
 | Setup and hold slack, slow and fast corners, 5 percent derate | not negative | 33.99 ns setup (slow), 0.205 ns hold (fast) | routed logic | flow bench, CI run |
@@ -52,18 +52,33 @@ The project adds rows of its own for the budgets and orderings that these rest o
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Non-overlap of p1 and p2 | at least 0.4 ns | 0.54 ns (ff_cold) to 1.97 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.16 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.01 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| pre ends before p1d rises | at least 0.1 ns | 0.21 ns (ff_cold) to 0.63 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| Boosted gate against VIN before p1d | at most 5 mV | 27.8 (tt), 52.0 (ss_cold), 28.2 (ss_hot), 29.5 mV (ff_cold), open | extracted | vgs bench, CI run |
-| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.2 ohm | extracted | ron bench, CI run |
-| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0205 mV (ss_hot) or less | extracted sampler, schematic OTA | ota_step bench, CI run |
+| Non-overlap of p1 and p2 | at least 0.4 ns | 0.53 ns (ff_cold) to 1.99 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.12 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.02 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| pre ends before p1d rises | at least 0.1 ns | 0.23 ns (ff_cold) to 0.60 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| Boosted gate against VIN before p1d | at most 5 mV | 14.0 (tt), 38.9 (ss_cold), 16.2 (ss_hot), 14.5 mV (ff_cold), open | extracted | vgs bench, CI run |
+| Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.1 ohm | extracted | ron bench, CI run |
+| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0206 mV (ss_hot) or less | extracted sampler, schematic OTA | ota_step bench, CI run |
 | OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.4 dB | extracted sampler, schematic OTA | ota_step bench, CI run |
 | Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
 | Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
+| Oxide stress over the supply from the first conversion after the ramp | at most 50 mV, every corner | 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot), 58.6 mV (ff_cold), open | extracted | stress bench, CI run |
+| Junction forward bias from the first conversion after the ramp | at most 50 mV, every corner | 227.4 (tt), 175.9 (ss_cold), 183.8 (ss_hot), 276.6 mV (ff_cold), open | extracted | stress bench, CI run |
 
-At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md).
+At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md, CROSSED_RUN).
+
+### Stress on the ramp and in operation
+
+The stress bench ramps the supply, references and bias over 600 ns with the clock running, then converts an over-range tone (0.55 V differential peak). Its post splits every figure at 650 ns, one clock period after the ramp, into the ramp and operation, and logs the worst three devices of each with a count by block of the devices past 50 mV. The locked rows take the whole run. In the CI run the devices past 50 mV were:
+
+| Corner | Oxide, ramp | Oxide, operation | Junction, ramp | Junction, operation |
+|---|---|---|---|---|
+| tt | sampler 2 | sampler 2 | sampler 52, OTA 6, MDAC 4, clock generator 1, next-stage load 2 | sampler 24 |
+| ss_cold | none | none | sampler 38, OTA 2, MDAC 2, next-stage load 4 | sampler 30 |
+| ss_hot | none | none | sampler 42, OTA 2, MDAC 2, next-stage load 2 | sampler 26 |
+| ff_cold | sampler 2 | sampler 2 | sampler 48, OTA 10, MDAC 4, next-stage load 2 | sampler 24, next-stage load 1 |
+
+The two oxide devices are the slow gm pull-ups of the bootstraps (53.1 mV at tt, 58.6 mV at ff_cold), kicked above vdd when p1b rises before p1 falls. In operation the junctions past 50 mV are the charger's n-well on p after every end of p1 (227 to 277 mV), the devices beside it on p, and at ss_cold the bottom-plate switches of the summing nodes at the start of p2 (140 mV). On the ramp p lags vdd and the OTA, MDAC plates and next-stage load are kicked past the rails while the supply rises. doc/design-notes.md gives the attempts at each.
 
 ## Ports
 
@@ -89,10 +104,10 @@ The project needs:
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole stage at tt and prints its figures |
+| `make` | draws the sampler, then runs the whole stage at tt and prints its figures |
 | `make test` | the test command: pytest on the measurement code, `make layout`, `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the sampler into build/layout/sampler.gds and writes doc/sampler_layout.png from it |
-| `make sim BENCH=vgs CORNER=ss_cold` | runs one bench at one corner |
+| `make sim BENCH=vgs CORNER=ss_cold` | draws the sampler, then runs one bench at one corner |
 | `make crossed` | runs the shortest bench of each block at the crossed corners of tools/crossed.toml (outside CI); `python3 tools/crossed_table.py` prints the table |
 | `make levels` | writes benches/stage_levels.spice, the stage bench's input levels, from tools/staircase.py |
 | `make gmid` | prints gm/ID tables of the sg13_lv devices at a corner (tools/gmid.py) |
@@ -137,10 +152,10 @@ rtl/stage_code.sv registers dh and dl on clk, gives the stage code D and the fla
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
 
-| Fault | Must fail | Result in the CI run of d12d4be |
+| Fault | Must fail | Result in the CI run of 0a446f8 |
 |---|---|---|
 | nulling_resistor_tenth: the OTA's nulling resistors at a tenth of their length | phase_margin_dm | caught, 46.9 degrees at ff_cold |
-| miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 9.68 mV at ss_hot |
+| miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 9.51 mV at ss_hot |
 | correction_weight_doubled: the redundancy correction with a stage weight of 512 | logic_bench | caught, 200 failures |
 | pulldown_without_guard: the bootstrap's gate pull-down without its vdd-gated NMOS, schematic and layout | sampler oxide_stress | open, because the row misses at ss_cold without the fault |
 
@@ -148,25 +163,25 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 Every bench is a plain ngspice deck in benches/. Sources feed the stage through 25 ohm (inputs), 20 ohm (references) and 50 ohm (clock), and the residue drives a half-scale copy of a next-stage input network (benches/next_stage.spice). Measurement code is Python in measure/, with its tests in tests/.
 
-| Bench | Prints | Minutes a run in the CI run of d12d4be (tt, ss_cold, ss_hot, ff_cold) | In all |
-|---|---|---|---|
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.9, 0.8, 1.0 a sample | 65 |
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 14.2, 15.5, 14.6, 13.6 | 58 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 64 samples | 13.6, 13.8, 12.8, 13.2 | 53 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, with the worst devices and a count by block | 7.2, 6.8, 6.7, 7.2 | 28 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 4.4, 4.7, 4.4, 4.3 | 18 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.1, 4.3, 3.9, 4.0 | 16 |
-| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 4.1, 4.1, 4.0, 3.9 | 16 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 2.1, 2.0, 1.9, 2.3 | 8 |
-| ota_step | step_err_mv, gain_min_db | 1.2, 1.3, 1.2, 1.1 | 5 |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.5, 0.4, 0.4, 0.5 | 2 |
-| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 1.4 | 1 |
-| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.0 | 1 |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.2, 0.2, 0.2, 0.2 | 1 |
-| logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 |
-| ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | |
+| Bench | Prints | Minutes a run in the CI run of 0a446f8 (tt, ss_cold, ss_hot, ff_cold) | In all | Budget line |
+|---|---|---|---|---|
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.8, 0.8, 0.8 a sample | 52 | 26 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, over the whole run, on the ramp and in operation, with the worst devices and a count by block | 9.2, 8.6, 8.3, 8.8 | 35 | 18 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 32 samples | 6.8, 7.3, 6.8, 6.7 | 28 | 26 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 6.0, 7.3, 7.0, 6.1 | 26 | 32 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 6.1, 6.9, 6.4, 5.9 | 25 | 12 |
+| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 5.1, 5.7, 5.1, 5.3 | 21 | 14 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.6, 5.0, 4.7, 4.6 | 19 | 10 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.0, 2.4, 2.6, 3.1 | 11 | 10 |
+| ota_step | step_err_mv, gain_min_db | 1.7, 1.7, 1.6, 1.5 | 7 | 8 with the next three |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.7, 0.6, 0.6, 0.7 | 3 | |
+| ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.4 | 1 | |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.1, 0.2, 0.2, 0.2 | 1 | |
+| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 2.0 | 2 | 4 with logic |
+| logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 | |
+| ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | | |
 
-The benches took 273 bench-minutes in the clean-clone run of d12d4be, with nothing else on the machine, against the plan's budget of 200 (signoff/pending), not counting the planted faults' reruns. The whole .ci/run took 47 minutes on 8 cores. The same benches took 285, 229 and 298 bench-minutes in the runs of 54efe68, 23fba71 and f88430c, each alone on the machine, so the minutes move by a quarter from run to run. The ota benches, ota_loop, ota_step and startup, load the OTA with the stage's own sampler, mdac, clockgen and next-stage load. tools/bench_minutes.py prints these minutes from a run's folders.
+The benches took 231 bench-minutes in the clean-clone run of 0a446f8, with only a 6-minute stage run of a fresh clone beside it at the start, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 31 bench-minutes more, so CI took 262 bench-minutes in all, and the whole .ci/run took 44 minutes on 8 cores. Against 273 bench-minutes in the run of d12d4be, the stage bench now runs at reltol 1e-3 (26 against 58), the subadc bench with trapezoidal integration (52 against 65), and the sampler bench on 32 samples with trapezoidal integration (28 against 53). The other benches ran a quarter to a third longer a run than in that run with the same content, because this run kept all 8 cores busy for longer. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 262 bench-minutes come to about 131 minutes, past the 120-minute limit of CI, so the line stays open.
 
 ## Open items
 

@@ -136,3 +136,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
   - sampler bench, trapezoidal integration: 1232 s against 1483 s at tt, sfdr_db 112.5 against 102.5 dB. With reltol 1e-3 as well, 914 s, but sfdr_db fell to 90.5 (tt) and 80.4 dB (ss_hot), the simulator's own floor rather than the circuit's, so that was dropped. A record of 32 samples with 15 cycles (9.375 MHz) in place of 64 with 31 keeps every harmonic up to the 15th on a bin of its own, since the run has no noise. With trapezoidal integration it took 449 to 469 s against 1483 s and gave 97.0 (ss_hot) and 109.6 dB (tt). Kept.
   - stress bench, trapezoidal integration: excess_operation_mv 55.33 against 53.56 mV at tt, and reltol 1e-3 with gear 50.41 mV. Both move the overshoot that the row judges, so the bench keeps gear at 1e-4.
   - startup bench, trapezoidal integration: no faster at ss_hot, and settle_ns moved from 251.5 to 201.5 ns, so it keeps gear.
+  - In the clean-clone run of 0a446f8 the benches took 231 bench-minutes and the faults 31, 262 in all, and .ci/run 44 minutes on 8 cores: stage 26, subadc 52, sampler 28, with stress 35, startup 25, model 21 and vgs 19 a quarter to a third above their minutes in the run of d12d4be with the same content, because all 8 cores stayed busy for longer. The subadc bench's 80 runs of 13 conversions are the largest line, and every conversion it drops costs resolution or range of the bisection, so the line stays open (signoff/pending, ci_time).
