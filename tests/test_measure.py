@@ -259,35 +259,34 @@ def stress_run(folder, gate_peak):
     return folder
 
 
-def test_stress_post_prints_the_worst_devices(tmp_path, monkeypatch, capsys):
+@pytest.fixture
+def stress_folder(tmp_path, monkeypatch):
+    """A stress run at vdd 1.2 V whose gate steps to 1.3 V at 0.6 ns."""
     monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def test_stress_post_prints_the_worst_devices(stress_folder, capsys):
     assert stress_post.main([]) == 0
     printed = capsys.readouterr().out
     assert "excess_mv = 100.00" in printed
     assert "oxide over 50 mV by block: x1.xn 1, x1.xp 1" in printed
 
 
-def test_stress_post_judges_only_the_instance_named(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_stress_post_judges_only_the_instance_named(stress_folder, capsys):
     assert stress_post.main(["--under", "x1"]) == 0
     assert stress_post.main(["--under", "x2"]) == 1
     assert "no MOS device inside x2" in capsys.readouterr().err
 
 
-def test_stress_post_judges_a_nested_instance_alone(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_stress_post_judges_a_nested_instance_alone(stress_folder, capsys):
     assert stress_post.main(["--under", "x1.xn"]) == 0
     assert "stress devices: 1" in capsys.readouterr().out
     assert stress_post.main(["--under", "x1.xq"]) == 1
 
 
-def test_stress_post_splits_the_ramp_from_operation(tmp_path, monkeypatch, capsys):
-    # The gate steps to 1.3 V at 0.6 ns, so the excess lies in operation only.
-    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_stress_post_splits_the_ramp_from_operation(stress_folder, capsys):
+    # The excess lies in operation only.
     assert stress_post.main(["--operation-from", "0.55"]) == 0
     printed = capsys.readouterr().out
     assert "excess_mv = 100.00" in printed
@@ -297,17 +296,13 @@ def test_stress_post_splits_the_ramp_from_operation(tmp_path, monkeypatch, capsy
     assert "oxide (ramp) over 50 mV by block: none" in printed
 
 
-def test_stress_post_counts_a_fault_on_both_sides_of_a_later_boundary(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_stress_post_counts_a_fault_on_both_sides_of_a_later_boundary(stress_folder, capsys):
     assert stress_post.main(["--operation-from", "0.95"]) == 0
     printed = capsys.readouterr().out
     assert "excess_ramp_mv = 100.00" in printed
     assert "excess_operation_mv = 100.00" in printed
 
 
-def test_stress_post_fails_on_an_operation_window_past_the_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(stress_run(tmp_path, 1.3)))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def test_stress_post_fails_on_an_operation_window_past_the_run(stress_folder, capsys):
     assert stress_post.main(["--operation-from", "5"]) == 1
     assert "no sample from" in capsys.readouterr().err
