@@ -43,7 +43,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        Longer channels or transmission gates where 0.35 to 0.85 V must pass.
      - ron and ron_mdac benches; vgs bench at ss_cold
      - Sampling switch 29.1 ohm at mid-range at ss_hot on the extracted core (ron bench, CI run),
-       and 14.5 to 31.1 ohm at the six crossed corners. Flip gate 948 ohm, output reset 2.7 kohm,
+       and 14.5 to 30.9 ohm at the six crossed corners. Flip gate 948 ohm, output reset 2.7 kohm,
        reference switches 497 and 325 ohm at ss_cold. The precharge gate is still too slow near 0.55
        V (DR1).
    * - DR3
@@ -152,7 +152,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        The residue is read on the next-stage load after that edge.
      - stage bench (p2e_lead row, residue held by the next-stage load)
      - p2e leads p2 by 0.38 ns at ff_cold and 0.61 to 1.02 ns elsewhere (stage bench, CI run), and
-       by 0.41 ns or more at the crossed corners (before the pre driver changed).
+       by 0.41 ns or more at the crossed corners (make crossed on 0a446f8).
    * - R3.1
      - The CI table could not hold with the benches as described (about 310 bench-minutes).
      - high

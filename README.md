@@ -65,7 +65,7 @@ The project adds rows of its own for the budgets and orderings that these rest o
 | Oxide stress over the supply from the first conversion after the ramp | at most 50 mV, every corner | 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot), 58.6 mV (ff_cold), open | extracted | stress bench, CI run |
 | Junction forward bias from the first conversion after the ramp | at most 50 mV, every corner | 227.4 (tt), 175.9 (ss_cold), 183.8 (ss_hot), 276.6 mV (ff_cold), open | extracted | stress bench, CI run |
 
-At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md, CROSSED_RUN).
+At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md, `make crossed` on 0a446f8).
 
 ### Stress on the ramp and in operation
 
