@@ -133,7 +133,7 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 - **The clean-clone run of 1207e6c took 48.6 minutes on 8 cores, about 266 bench-minutes of benches and 33 of faults, against 200 in all.** On a machine with 2 cores that is past the 120-minute limit of CI. ngspice spends about nine tenths of a run in loading the PSP devices (38 of 42 s in a subadc run at ss_cold), and the extracted sampler has 126 MOS instances where its schematic has 68, because every finger is extracted as a device of its own. So only fewer time points, fewer Newton iterations or fewer conversions help. Each change was compared with the unchanged bench at the same corner and load (runs of `signoff sim` under build/exp, not kept):
   - stage bench, reltol 1e-3 in place of 1e-4: 769 s against 1515 s at ss_cold, the same D in all 40 conversions, no residue moved by more than 45 uV, residue_err_mv 0.272 against 0.251. Kept.
   - subadc bench, trapezoidal integration: 43 s against 61 s at ss_cold, and the same thresholds in the nominal run at ss_cold and in four mismatch samples at ss_hot. Kept.
-  - sampler bench, trapezoidal integration: 1232 s against 1483 s at tt, sfdr_db 112.5 against 102.5 dB. With reltol 1e-3 as well, 914 s, but sfdr_db fell to 90.5 (tt) and 80.4 dB (ss_hot), the simulator's own floor rather than the circuit's, so that was dropped. A record of 32 samples with 15 cycles (9.375 MHz) in place of 64 with 31 keeps every harmonic up to the 15th on a bin of its own, since the run has no noise. With trapezoidal integration it took 449 to 469 s against 1483 s and gave 97.0 (ss_hot) and 109.6 dB (tt). Kept.
+  - sampler bench, trapezoidal integration: 1232 s against 1483 s at tt, sfdr_db 112.5 against 102.5 dB. With reltol 1e-3 as well, 914 s, but sfdr_db fell to 90.5 (tt) and 80.4 dB (ss_hot), the simulator's own floor rather than the circuit's, so that was dropped. A record of 32 samples with 15 cycles (9.375 MHz) in place of 64 with 31 keeps every harmonic up to the 15th on a bin of its own, since the run has no noise. With trapezoidal integration it took 449 to 469 s against 1483 s and gave 97.0 (ss_hot) and 109.6 dB (tt), before the pre driver changed. Kept. In the clean-clone run of 0a446f8, with the new pre driver, it reads 107.5 (tt), 91.1 (ss_cold), 91.1 (ss_hot) and 100.5 dB (ff_cold).
   - stress bench, trapezoidal integration: excess_operation_mv 55.33 against 53.56 mV at tt, and reltol 1e-3 with gear 50.41 mV. Both move the overshoot that the row judges, so the bench keeps gear at 1e-4.
   - startup bench, trapezoidal integration: no faster at ss_hot, and settle_ns moved from 251.5 to 201.5 ns, so it keeps gear.
   - In the clean-clone run of 0a446f8 the benches took 231 bench-minutes and the faults 31, 262 in all, and .ci/run 44 minutes on 8 cores: stage 26, subadc 52, sampler 28, with stress 35, startup 25, model 21 and vgs 19 a quarter to a third above their minutes in the run of d12d4be with the same content, because all 8 cores stayed busy for longer. The subadc bench's 80 runs of 13 conversions are the largest line, and every conversion it drops costs resolution or range of the bisection, so the line stays open (signoff/pending, ci_time).
