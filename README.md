@@ -181,7 +181,7 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 | |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | | |
 
-The benches took 231 bench-minutes in the clean-clone run of 0a446f8, with only a 6-minute stage run of a fresh clone beside it at the start, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 31 bench-minutes more, so CI took 262 bench-minutes in all, and the whole .ci/run took 44 minutes on 8 cores. Against 273 bench-minutes in the run of d12d4be, the stage bench now runs at reltol 1e-3 (26 against 58), the subadc bench with trapezoidal integration (52 against 65), and the sampler bench on 32 samples with trapezoidal integration (28 against 53). The other benches ran a quarter to a third longer a run than in that run with the same content, because this run kept all 8 cores busy for longer. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 262 bench-minutes come to about 131 minutes, past the 120-minute limit of CI, so the line stays open.
+The benches took 231 bench-minutes in the clean-clone run of 0a446f8, with only a 6-minute stage run of a fresh clone beside it at the start, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 31 bench-minutes more, so CI took 262 bench-minutes in all, and the whole .ci/run took 44 minutes on 8 cores. Against 273 bench-minutes in the run of d12d4be, the stage bench now runs at reltol 1e-3 (26 against 58), the subadc bench with trapezoidal integration (52 against 65), and the sampler bench on 32 samples with trapezoidal integration (28 against 53). The other benches ran a quarter to a third longer a run than in that run with the same content, because this run kept all 8 cores busy for longer. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 262 bench-minutes come to about 131 minutes, past the 120-minute limit of CI, so the line stays open. A second clean-clone run, of dd0e4bf, which changes only documents, a test fixture and this tool, gave the same figures in 285 bench-minutes (251 of benches, 34 of faults) and 49 minutes, so the minutes still move by a tenth or more from run to run.
 
 ## Open items
 
