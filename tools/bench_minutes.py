@@ -7,7 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 # CI budget in bench-minutes, a line for one bench or a group, summed over corners and samples.
-# The faults line takes every bench run of every planted fault; the reserve of 12 has no runs.
+# The faults line takes every bench run of every planted fault; the reserve has no runs.
 BUDGET = {
     "stage": (["stage"], 32),
     "subadc": (["subadc"], 26),
@@ -22,6 +22,7 @@ BUDGET = {
     "logic and flow": (["logic", "flow"], 4),
 }
 FAULTS_BUDGET = 26
+RESERVE = 12
 
 
 def minutes(folder):
@@ -51,6 +52,7 @@ def main():
     if not table:
         print(f"no bench runs under {' '.join(arguments.runs)}", file=sys.stderr)
         return 1
+    totals = {bench: sum(sum(values) for values in runs.values()) for bench, runs in table.items()}
     corners = ["tt", "ss_cold", "ss_hot", "ff_cold"]
     print("| Bench | " + " | ".join(corners) + " | minutes in all |")
     print("|---|" + "---|" * (len(corners) + 1))
@@ -59,21 +61,19 @@ def main():
         for corner in corners:
             values = runs.get(corner, [])
             cells.append("" if not values else f"{values[0]:.1f}" if len(values) == 1 else f"{len(values)} x {max(values):.1f}")
-        total = sum(sum(values) for values in runs.values())
-        print(f"| {bench} | " + " | ".join(cells) + f" | {total:.0f} |")
-    print(f"| all | | | | | {sum(sum(sum(values) for values in runs.values()) for runs in table.values()):.0f} |")
+        print(f"| {bench} | " + " | ".join(cells) + f" | {totals[bench]:.0f} |")
+    print(f"| all | | | | | {sum(totals.values()):.0f} |")
 
     print()
     print("| Line | budget | measured |")
     print("|---|---|---|")
     for line, (benches, budget) in BUDGET.items():
-        spent = sum(sum(values) for bench in benches for values in table.get(bench, {}).values())
-        print(f"| {line} | {budget} | {spent:.0f} |")
+        print(f"| {line} | {budget} | {sum(totals.get(bench, 0) for bench in benches):.0f} |")
     fault_runs = [folder for faults in arguments.faults for folder in sorted(Path(faults).glob("*/run/spec/*/*"))]
     fault_minutes = [value for folder in fault_runs if folder.is_dir() and (value := minutes(folder)) is not None]
     print(f"| faults | {FAULTS_BUDGET} | {sum(fault_minutes):.0f} |")
-    spent = sum(sum(sum(values) for values in runs.values()) for runs in table.values()) + sum(fault_minutes)
-    print(f"| all | {sum(budget for _, budget in BUDGET.values()) + FAULTS_BUDGET} and a reserve of 12 | {spent:.0f} |")
+    spent = sum(totals.values()) + sum(fault_minutes)
+    print(f"| all | {sum(budget for _, budget in BUDGET.values()) + FAULTS_BUDGET} and a reserve of {RESERVE} | {spent:.0f} |")
     unlisted = sorted(set(table) - {bench for benches, _ in BUDGET.values() for bench in benches})
     if unlisted:
         print(f"benches with no line: {', '.join(unlisted)}", file=sys.stderr)
