@@ -270,6 +270,14 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - One folder, doc/, and this one table.
      - (files)
      - Done.
+   * - R4.1
+     - A sampling-switch body that follows VIN keeps the oxide fault or forward-biases a sub-ADC
+       plate when p1d rises.
+     - high
+     - A fixed body bias in an isolated p-well while en is high, returned to vss in power-down.
+     - sampler_stress at every corner on the extracted core; both stress rows
+     - Not built: the switches' body is still vss, and sampler_stress reads 51.7 mV at ss_cold
+       (CI run). Open (sampler:spec:oxide_stress).
    * - R4.2
      - No transistor can hold a floating well below its threshold on the supply ramp, so one
        stress figure over the whole run hides what happens in operation.
@@ -354,3 +362,16 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - ``make`` in a fresh clone of 0a446f8 with an empty HOME
      - It drew the sampler, ran the stage bench at tt in 6 minutes and printed its figures
        (residue 0.25 mV, 0.739 mW, 0 code errors), exit 0.
+   * - R4.3
+     - Power-down cannot reach 1 uA while ibias and vcm stay up.
+     - high
+     - en gates the bias source, the stage holds ibias at vss and opens the vcm divider, and the
+       current is summed over vdd, vrefp, vrefn, vcm and ibias.
+     - powerdown bench at every corner
+     - Not built: the stage has no en input and no powerdown bench yet.
+   * - R4.4
+     - Leaving power-down into p1 leaves the sub-ADC plates floating under the p1e reset.
+     - high
+     - en sampled on the fall of clk, so the first active phase is a whole p2.
+     - stress bench with en lowered and raised among the conversions
+     - Not built: the stage has no en input yet.
