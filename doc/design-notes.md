@@ -55,7 +55,8 @@ Each entry is a design failure met while building the stage: what failed, the ca
   - With xmzu at 1 to 2 um, the well switch's sizes moved (0.5 to 3 um and 4 to 8 um), 19 to 40 fF on w and the well on its own track beside vdd: 97 to 126 mV.
   - z pulled to vdd at the fall of p1 through a device on p1, or xmzd cut by p1: vg to q reached 83 to 134 mV past the supply and c rose 84 to 109 mV above the well. Dropped.
   - The well switch (2 um and 4 um, 40 fF on w), xmzu at 2 um and xmq cut from 6 um to 2 um so q falls after xmt has opened: 61.9 (tt), 70.1 (ss_cold), 60.1 (ss_hot) and 75.7 mV (ff_cold) on the full stress bench, DRC clean and LVS matched. But the gate of the vdd-side switch and the wider xmzu load vg with a capacitance that moves with VIN, so dvgs_mv rose to 19.5 to 20.4 mV against 20 (today 8.2 to 10.8), the precharge error to 41 to 69 mV, and the slower q left the sampling switches 65.2 mV gate to body at ss_hot in sampler_stress (today 48.8). It was not kept.
-  The well switch needs gates that do not load vg with a VIN-dependent capacitance and an edge that turns the p-side switch off before q falls, which none of the bootstrap's own phases gives. The rows stay open with the landed bootstrap.
+  - A well switch with no wide gate on vg, on a short copy of the stress deck (100 ns ramp, tone from 150 ns, ff_cold, extracted core, worst bootstrap junction from 250 ns on, where the landed bootstrap reads 275 mV). p to w gated by z (2 um), p to w gated by vdd (1 um, to take w down to a threshold above vdd once z has opened), vdd to w gated by c (1 um, to hold w at vdd against the kick of c at pre) and by p (0.5 um, for the ramp), 40 fF on w: 274.5 mV. With the z-gated switch at 1 um and a 1 um pull-up from vdd to w gated by vg: 128.7 mV, and with xmq at 4 um as well: 124.0 mV. LVS matched on each. Not kept.
+  The run shows why. z stays at q until vg has fallen, about 0.8 ns after p1db has started q down, so the z-gated switch carries w down with p to 1.04 V. Two parts make the dip of p, and no sizing removes either. The boost leaves the capacitor short by vdd Cg/(Cb + Cg) (p - q fell from 1.32 to 1.166 V in the run), and the crowbar through xmt while vg is pulled into q takes about as much again, so p dips 275 mV below vdd. A p-side well switch must therefore open before q falls. But vg can only be discharged into q, and q must be down before p2 starts 0.4 ns after p1 at ff_cold, or the sampling switches would conduct onto the flipped plates. Of the nodes that move early at the end of p1 without loading vg, gm falls, which would close a PMOS rather than open it, and z rises only after vg has fallen. A switch gated by vdd alone leaves a threshold of dead band on the rise at p1d. The rows stay open with the landed bootstrap.
 - **The sampler bench ran past 13 minutes a corner with 128 samples.** The record is now 64 samples with 31 cycles (9.6875 MHz) and two warm-up conversions. A 250 ps print step saved only about 10 percent, so the step stays at 100 ps.
 
 ## Clock generator, sub-ADC and MDAC switches
