@@ -19,20 +19,22 @@ vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclk clk_src clk 50
 
 * INPUT LEVELS THROUGH 25 OHM
-* Two settling conversions at 0.6 V, then 0.35 V to 0.85 V in 50 mV steps on
+* One settling conversion at 0.6 V, then 0.35 V to 0.85 V in 50 mV steps on
 * vinp with vinn mirrored about 0.6 V. Each step lands in the middle of p2.
-vinp_src srcp 0 pwl(0 0.6 84n 0.60 85n 0.35 134n 0.35
-+ 135n 0.40 184n 0.40 185n 0.45 234n 0.45
-+ 235n 0.50 284n 0.50 285n 0.55 334n 0.55
-+ 335n 0.60 384n 0.60 385n 0.65 434n 0.65
-+ 435n 0.70 484n 0.70 485n 0.75 534n 0.75
-+ 535n 0.80 584n 0.80 585n 0.85)
-vinn_src srcn 0 pwl(0 0.6 84n 0.60 85n 0.85 134n 0.85
-+ 135n 0.80 184n 0.80 185n 0.75 234n 0.75
-+ 235n 0.70 284n 0.70 285n 0.65 334n 0.65
-+ 335n 0.60 384n 0.60 385n 0.55 434n 0.55
-+ 435n 0.50 484n 0.50 485n 0.45 534n 0.45
-+ 535n 0.40 584n 0.40 585n 0.35)
+* A second settling conversion changed dvgs_mv and precharge_err_mv by under
+* 0.001 mV at ff_cold, so one is enough.
+vinp_src srcp 0 pwl(0 0.6 34n 0.60 35n 0.35 84n 0.35
++ 85n 0.40 134n 0.40 135n 0.45 184n 0.45
++ 185n 0.50 234n 0.50 235n 0.55 284n 0.55
++ 285n 0.60 334n 0.60 335n 0.65 384n 0.65
++ 385n 0.70 434n 0.70 435n 0.75 484n 0.75
++ 485n 0.80 534n 0.80 535n 0.85)
+vinn_src srcn 0 pwl(0 0.6 34n 0.60 35n 0.85 84n 0.85
++ 85n 0.80 134n 0.80 135n 0.75 184n 0.75
++ 185n 0.70 234n 0.70 235n 0.65 284n 0.65
++ 285n 0.60 334n 0.60 335n 0.55 384n 0.55
++ 385n 0.50 434n 0.50 435n 0.45 484n 0.45
++ 485n 0.40 534n 0.40 535n 0.35)
 rinp srcp vinp 25
 rinn srcn vinn 25
 
@@ -58,7 +60,11 @@ xsub chp chn clp cln uap ubp uan ubn vrefp vrefn p1 p1b p2 p2b pc pcb
 * Trapezoidal integration takes about a quarter less time than gear here, and
 * moved dvgs_mv at tt by 0.05 mV.
 .options method=trap
-.tran 100p 635n uic
+* reltol 3e-4 takes a third off the run and moved precharge_err_mv by at most
+* 0.15 mV at ss_cold and ff_cold. 1e-3 moved it by 0.76 mV, and steps longer
+* than the print step miss the peaks of vg_track_err_mv.
+.options reltol=3e-4 klu
+.tran 100p 585n uic
 
 .control
 run
@@ -68,7 +74,7 @@ let gap_p = v(vinp) - v(xsamp.vgp)
 let gap_n = v(vinn) - v(xsamp.vgn)
 let p1db_edge = 0.9 * v(vdd)[1]
 
-* Conversion k tracks from (2 + k) 50 ns. VGS is read 0.1 ns before clk falls,
+* Conversion k tracks from (1 + k) 50 ns. VGS is read 0.1 ns before clk falls,
 * which is before p1e falls at every corner, and the boost step 3 ns after p1d.
 let levels = 11
 let settled = vector(22)
@@ -77,7 +83,7 @@ let k = 0
 let precharge = 0
 let track = 0
 while k < levels
-  let start = (2 + k) * 50n
+  let start = (1 + k) * 50n
   let settled_at = start + 24.9n
 
   * precharge error just before p1d rises, taken on the earlier p1db edge
@@ -144,7 +150,7 @@ echo "precharge_err_mv = $&precharge_err_mv"
 * The same figures as the stage bench, so the clock generator can be checked
 * on this shorter run at corners outside the sign-off set.
 let half = 0.5 * v(vdd)[1]
-let track = (1 + levels) * 50n
+let track = levels * 50n
 let amplify = track + 20n
 meas tran p2e_lead trig v(p2e) val=$&half fall=1 td=$&track targ v(p2) val=$&half fall=1 td=$&track
 meas tran gap_rise trig v(p2) val=$&half fall=1 td=$&track targ v(p1) val=$&half rise=1 td=$&track
