@@ -46,6 +46,8 @@ xload outp outn p2 p2e vrefn tpp snp tpn snn vdd 0 next_stage
 * because ten times that halved the run again but moved the output common
 * mode by 8 mV at ss_hot.
 .option reltol=1e-3
+* KLU takes the same steps as the default solver and factors faster.
+.option klu
 
 .control
 save v(outp) v(outn) v(vcm) v(vdd) v(p2) v(xp) v(xn) @n.xamp.xcore.xmt.nsg13_lv_pmos[ids]

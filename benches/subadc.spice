@@ -82,12 +82,13 @@ save dh dl
 
 * Conversion 0 lets the bootstraps charge from the operating point. Odd
 * conversions test the high threshold and even ones the low threshold, each
-* read at 15.2 ns and followed by the next input level while p2 still holds
-* the plates.
+* read at 15.3 ns and followed by the next input level while p2 still holds
+* the plates. The pause falls on the start of the pc edge, because a pause of
+* its own restarts the time step once more in every conversion.
 let conversions = 13
 let k = 0
 while k < conversions
-  let pause = k*18n + 15.2n
+  let pause = k*18n + 15.3n
   stop when time = $&pause
   let k = k + 1
 end
