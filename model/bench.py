@@ -20,6 +20,7 @@ STEP_TIME = 20e-9
 WARM_UP = 6
 PERIOD_NS = 50.0
 STEP_DELAY_NS = 2.0
+READ_AFTER_NS = 10.0  # the last residue is read as p2e and p2 fall, just after its period
 COMMON_MODE = 0.6
 
 # Three calibration conversions give the offset of charge injection and reference
@@ -102,7 +103,7 @@ def staircase(levels, polarity):
 
 def stage_run(folder, header, netlist):
     levels = CALIBRATION + AGREEMENT
-    stop = (WARM_UP + len(levels) + 1) * PERIOD_NS
+    stop = (WARM_UP + len(levels)) * PERIOD_NS + READ_AFTER_NS
     sources = (f".csparam warm_up={WARM_UP} conversions={len(levels)}\n"
                f"vsrcp srcp 0 pwl({staircase(levels, 1)})\n"
                f"vsrcn srcn 0 pwl({staircase(levels, -1)})\n"

@@ -1,7 +1,9 @@
 .save v(vinp) v(xsamp.vgp) v(node) i(vprobe_s) i(vprobe_t)
 * The model needs the resistance to a few tenths of a percent, so 1e-3 serves.
 .options reltol=1e-3
-.tran 0.2n 275n uic
+* Steps of up to 1 ns in both runs take a fifth of the iterations off, and
+* moved the settled VGS by 0.12 mV and the resistance by 0.01 ohm at ss_cold.
+.tran 0.2n 275n 0 1n uic
 
 .control
 run
@@ -25,7 +27,7 @@ alter vboost dc = $vgs_settled_text
 * operating point of the whole bench, which does not converge at ss_cold.
 * The clock is held low there because only the replicas are read.
 alter @vclk[pulse] = [ 0 0 0 100p 100p 24.9n 50n ]
-tran 200p 100n uic
+tran 1n 100n uic
 let ron_s = 1m / abs(i(vprobe_s))
 let node_v = v(node)
 wrdata ron.txt node_v ron_s
