@@ -60,9 +60,10 @@ xsub chp chn clp cln uap ubp uan ubn vrefp vrefn p1 p1b p2 p2b pc pcb
 * Trapezoidal integration takes about a quarter less time than gear here, and
 * moved dvgs_mv at tt by 0.05 mV.
 .options method=trap
-* reltol 3e-4 takes a third off the run and moved precharge_err_mv by at most
-* 0.15 mV at ss_cold and ff_cold. 1e-3 moved it by 0.76 mV, and steps longer
-* than the print step miss the peaks of vg_track_err_mv.
+* reltol 3e-4 takes a third off the run and moved dvgs_mv by at most 0.06 mV
+* and precharge_err_mv by at most 0.18 mV at tt, ss_cold and ff_cold. 1e-3
+* moved precharge_err_mv by 0.76 mV, and steps longer than the print step miss
+* the peaks of vg_track_err_mv.
 .options reltol=3e-4 klu
 .tran 100p 585n uic
 

@@ -138,7 +138,7 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
   - startup bench, trapezoidal integration: no faster at ss_hot, and settle_ns moved from 251.5 to 201.5 ns, so it keeps gear.
   - In the clean-clone run of 0a446f8 the benches took 231 bench-minutes and the faults 31, 262 in all, and .ci/run 44 minutes on 8 cores: stage 26, subadc 52, sampler 28, with stress 35, startup 25, model 21 and vgs 19 a quarter to a third above their minutes in the run of d12d4be with the same content, because all 8 cores stayed busy for longer. The subadc bench's 80 runs of 13 conversions are the largest line, and every conversion it drops costs resolution or range of the bisection, so the line stays open (signoff/pending, ci_time).
 - **A second round of cuts on the subadc, startup, model and vgs benches, each against the unchanged bench at the same corner (runs of `signoff sim` and of the same decks under build/exp, not kept).** With the other work on the machine the CPU time of one unchanged run moved by up to a fifth (the startup bench took 276 and 335 s with the same 74822 iterations), so the iteration counts that ngspice's `rusage` prints are given beside the seconds. Almost all of a run goes into the steps after clock edges. At each corner of a pulse source ngspice cuts the step to a tenth of the edge and lets it double from there, and after the clock generator's own edges the truncation error holds the step near 50 to 100 ps for several nanoseconds. A longer print step, KLU or a looser absolute tolerance change little of that, and only a looser relative tolerance shortens it.
-  - vgs bench, reltol 3e-4 in place of 1e-4, one settling conversion in place of two, and KLU: 169 s against 262 s at ss_cold and 167 s against 283 s at ff_cold. dvgs_mv reads 8.200 against 8.202 mV (ss_cold) and 10.563 against 10.562 mV (ff_cold), precharge_err_mv 39.04 against 38.90 and 14.39 against 14.50 mV, and the phase-order figures stay within 10 ps. vg_track_err_mv, which no row judges, reads 1.87 against 1.63 mV at ff_cold and 228 against 223 mV at ss_cold. Kept. Without the tolerance change the single settling conversion moved dvgs_mv and precharge_err_mv by less than 0.001 mV at ff_cold, and vg_track_err_mv by 0.12 mV.
+  - vgs bench, reltol 3e-4 in place of 1e-4, one settling conversion in place of two, and KLU: 169 s against 262 s at ss_cold, 167 s against 283 s at ff_cold, and 180 s against 264 s at tt with both runs side by side. dvgs_mv reads 8.200 against 8.202 mV (ss_cold), 10.563 against 10.562 mV (ff_cold) and 9.599 against 9.542 mV (tt), precharge_err_mv 39.04 against 38.90, 14.39 against 14.50 and 14.22 against 14.05 mV, and the phase-order figures stay within 10 ps. vg_track_err_mv, which no row judges, reads 1.87 against 1.63 mV at ff_cold and 228 against 223 mV at ss_cold. Kept. Without the tolerance change the single settling conversion moved dvgs_mv and precharge_err_mv by less than 0.001 mV at ff_cold, and vg_track_err_mv by 0.12 mV.
   - vgs bench, reltol 1e-3: 21728 iterations against 45571 at ss_cold, but precharge_err_mv moved by 0.76 mV at ff_cold (15.26 against 14.50). Dropped. Steps of up to 1 ns in place of the 100 ps print step took 38882 iterations, but vg_track_err_mv read 0.79 against 1.63 mV at ff_cold, because the peaks of the droop fall between the points. Dropped.
   - subadc bench, the pause of each conversion at 15.3 ns, on the corner of the pc edge, in place of 15.2 ns: 9567 iterations against 9742 and 2049 time points against 2101 for the nominal run at ss_cold, with the same thresholds there and in four mismatch samples at ss_cold (151 s against 175 s for the four) and at ff_cold. Kept.
   - subadc bench, reltol 3e-3: 7996 iterations and 35 s against 44 s with the same nominal thresholds, but in the four samples at ss_cold the high threshold of one moved from 5 to 9 mV and another stopped at 138 ns with 'timestep too small'. reltol 1e-2 moved both nominal thresholds by 2 mV. A print step of 2 ns took the same 2100 points, and abstol 1e-10 the same iterations. Dropped. Each conversion takes about 160 time points, nearly all of them at the 17 corners of the bench's phases, and the phases already follow the clock generator at ss_cold, so the bench's time is set by its 13 conversions and 80 runs.
