@@ -15,7 +15,7 @@ rin vic_src vinn 25
 * OTA IN ITS p2 STATE
 * The core and its CMFB network are placed apart so that the loop can be broken
 * at the core outputs, ahead of the sense capacitors.
-xcore xn xp drvp drvn ibias cmfb cmref vcm vdda 0 ota_core
+xcore xn xp drvp drvn ibias cmfb cmref vcm vdda 0 vdda 0 ota_core
 xcmfb outp outn cmfb cmref vcm 0 vdd vdd 0 vdda 0 ota_cmfb
 
 * LOOP BREAK

@@ -53,7 +53,7 @@ vgcm gcm 0 0.35
 vgref gvcm 0 0.6
 vgd gip gcm dc 0
 egn gin gcm gip gcm -1
-xgcore gip gin gop gon ibias2 gcmfb gcmref gvcm gvdd 0 ota_core
+xgcore gip gin gop gon ibias2 gcmfb gcmref gvcm gvdd 0 gvdd 0 ota_core
 xgcmfb gop gon gcmfb gcmref gvcm 0 gvdd gvdd 0 gvdd 0 ota_cmfb
 bgdc gdc 0 v=0.5*(v(gop)+v(gon))-v(gvcm)+v(gcmref)
 rgdc gdc gcmfb 1e8

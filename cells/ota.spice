@@ -1,5 +1,5 @@
 * OTA CORE
-.subckt ota_core inp inn outp outn ibias cmfb cmref vcm vdd vss
+.subckt ota_core inp inn outp outn ibias cmfb cmref vcm p2 p2b vdd vss
 
 * BIAS
 * PMOS mirrors use one unit, w=5u l=0.5u per 5 uA (gm/ID 15), so the tail keeps
@@ -78,6 +78,14 @@ xtop2 topn vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 xpc1 firstp vcp topp vdd sg13_lv_pmos w=6u l=0.35u ng=1 ; gm/ID 11
 xpc2 firstn vcp topn vdd sg13_lv_pmos w=6u l=0.35u ng=1
 
+* FIRST-STAGE SHORT
+* firstp and firstn are shorted outside p2. Left open, the amplifier drives its
+* outputs apart on the few millivolts between the summing nodes in p1 and the
+* gap, and the Cf plates falling onto them at p2 took a summing node below vss.
+* The gate opens on the rising p2, so the amplify phase keeps its whole length.
+xeqn firstp p2b firstn vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 kohm with the PMOS at ss_cold, long for the lower threshold
+xeqp firstp p2 firstn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 4 um cost 0.8 degrees of phase margin at ff_cold
+
 * COMMON-MODE CONTROL
 * Current steered into the folding nodes lifts the first stage and lowers the
 * outputs, so a rising cmfb lowers the output common mode.
@@ -146,6 +154,6 @@ xs4n cmref p2 botn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * OTA
 .subckt ota inp inn outp outn ibias vcm p1 p1b p2 p2b vdd vss
-xcore inp inn outp outn ibias cmfb cmref vcm vdd vss ota_core
+xcore inp inn outp outn ibias cmfb cmref vcm p2 p2b vdd vss ota_core
 xcmfb outp outn cmfb cmref vcm p1 p1b p2 p2b vdd vss ota_cmfb
 .ends ota

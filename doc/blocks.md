@@ -62,7 +62,7 @@ Delay stages are minimum inverters charging a MIM capacitor, each followed by a 
 
 `ota inp inn outp outn ibias vcm p1 p1b p2 p2b vdd vss`
 
-outp - outn = A (inp - inn). The stage connects xp to inn and xn to inp, so the feedback through Cf is negative. ibias sinks 20 uA into a diode-connected NMOS. The input common mode is vrefn (0.35 V) and the output common mode is held at vcm by switched-capacitor CMFB clocked by p1 and p2.
+outp - outn = A (inp - inn). The stage connects xp to inn and xn to inp, so the feedback through Cf is negative. ibias sinks 20 uA into a diode-connected NMOS. The input common mode is vrefn (0.35 V) and the output common mode is held at vcm by switched-capacitor CMFB clocked by p1 and p2. Outside p2 a transmission gate shorts the two first-stage outputs, so the open-loop amplifier cannot drive its outputs apart before the amplify phase closes the loop.
 
 ### subadc
 

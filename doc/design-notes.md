@@ -85,12 +85,12 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The stage bench took over 35 minutes of CPU.** A 20 ps print step caps ngspice's internal step at 20 ps. The step is 0.5 ns, and the local truncation error sets the step on the edges. The run takes 16 minutes at tt.
 - **The second stage run read a gain of 1.0074 on both the input and the reference terms.** Once p2 fell, the next-stage load's own track switches injected a charge that depends on the output level onto its floating top plates, and the bottom plates' parasitic turned part of it into a change of the plate difference. The next stage never sees this, because its held charge is fixed at the fall of p2e. The residue is now read halfway between the falls of p2e and p2, while the load still follows the output.
 - **The residue error at ss_cold was 1.06 mV, and swung by about 1 mV around zero residue.** Only ss_cold showed it, so the suspect was the next-stage load's track gate (6 um NMOS at minimum length with a 12 um PMOS), at its weakest with both outputs near mid-supply. A level-dependent share of the load's bottom-plate switch charge can then leave through the top plates when p2e falls. The load's track NMOS is now 12 um at L = 0.5 um and its bottom-plate switches are 2 um, which removed the error. The residue error is now 0.24 to 0.31 mV at every corner (stage bench, sim).
-- **The summing nodes step below vss at the start of p2 with the over-range tone, to -140 mV (xn) and -111 mV (xp) at ss_cold, -63 mV at ss_hot (stress bench, extracted core).** The drains of the bottom-plate switches are then up to 140 mV forward. On a short copy of the stress deck at ss_cold the cause is not the plate step alone. In p1 the OTA runs open loop, and xp and xn differ by 4 to 10 mV while the plates track the input, so the OTA drives its outputs against the 2.7 kohm output reset (0.45 and 0.72 V at the end of p1). In the gap before p2 the reset is off and the outputs slew on to 0.14 and 0.80 V. At p2 the Cf plate, near 0.86 V, falls onto that output, and with the Cs plates floating until the selects arrive (6.8 ns into p2 at ss_cold) the summing node follows about 0.72 of the step. An earlier decision cannot help, since the minimum comes 0.7 ns into p2, and a default at D = 0 adds Cs (vcm - VIN) in the same direction. Attempts (stress bench in operation and stage bench, sim):
-  - The first-stage outputs of the OTA shorted outside p2 (quick deck, ss_cold): the minimum rose from -140 to +67 mV. This needs a port of the OTA core that every OTA bench and both OTA fault patches name, and was not carried further.
+- **The summing nodes stepped below vss at the start of p2 with the over-range tone, to -140 mV (xn) and -111 mV (xp) at ss_cold, -63 mV at ss_hot (stress bench, extracted core).** The drains of the bottom-plate switches were then up to 140 mV forward. On a short copy of the stress deck at ss_cold the cause is not the plate step alone. In p1 the OTA runs open loop, and xp and xn differ by 4 to 10 mV while the plates track the input, so the OTA drives its outputs against the 2.7 kohm output reset (0.45 and 0.72 V at the end of p1). In the gap before p2 the reset is off and the outputs slew on to 0.14 and 0.80 V. At p2 the Cf plate, near 0.86 V, falls onto that output, and with the Cs plates floating until the selects arrive (6.8 ns into p2 at ss_cold) the summing node follows about 0.72 of the step. An earlier decision cannot help, since the minimum comes 0.7 ns into p2, and a default at D = 0 adds Cs (vcm - VIN) in the same direction. Attempts (stress bench in operation and stage bench, sim):
+  - The first-stage outputs of the OTA shorted outside p2 (quick deck, ss_cold): the minimum rose from -140 to +67 mV. This is the fix that was kept, below.
   - A default select with every Cs plate on vrefp, from the start of p2 only: -157 mV at ss_cold, because it arrived about 0.8 ns after the step. With the output reset held through the gap as well: -94 mV.
   - The default from the end of p1 until the decision, with the reset through the gap: the summing nodes stayed at +100 mV or more at every corner, but the residue error rose to 0.611 mV at ss_cold and 0.549 mV at ss_hot (from 0.251 and 0.266), because the OTA is driven toward twice the input until the decision, and the sampling switches reached 64.2 mV gate to body at ss_hot.
   - The default ending one delay into p2, the vrefp switches as stacks whose second device opens only in p2: +58.9 mV at ss_cold and every summing-node junction reverse-biased, with residue errors of 0.262 to 0.322 mV. But the stacks' inner nodes were kicked 200 to 276 mV above vdd at the end of p2, the floating Cs plates rose to 1.151 V after the default, 70.9 mV past the supply, and the new gate's inner node 61 mV. forward_operation_mv rose to 275.8 mV at ss_cold. Not kept.
-  The short of the OTA's first stage outside p2 is the fix at the cause, and the rows stay open until it is built with its benches.
+  The OTA core now shorts firstp to firstn through a transmission gate (xeqn, 2 um at L = 0.5 um, and xeqp, 2 um) while p2 is low. The gate opens on the rising p2 itself, so the amplify phase keeps its whole length, and the core takes p2 and p2b as ports. The benches that place the core alone (amplify_phase, the open-loop copy of ota_step) hold it in its p2 state. At ss_cold the outputs end the gap at 0.55 and 0.51 V, and the lowest summing node from 650 ns on is +68.8 (ss_cold), +90.5 (ss_hot), +96.4 (tt) and +111.9 mV (ff_cold), so every summing-node junction stays reverse-biased (stress bench, extracted core). The worst junctions in operation are still the charger's well, at 175.9, 183.6, 227.3 and 276.5 mV. Gates of 4 um gave +71.4 mV at ss_cold but took 0.8 degrees off the differential margin at ff_cold, and 1 um gave +55.8 mV. With 2 um the margins are 67.09 and 70.38 degrees at ff_cold (67.48 and 70.55 before) and 74.58 and 74.70 degrees at ss_hot (ota_loop). residue_err_mv is 0.175 (tt) and 0.248 mV (ss_cold), against 0.250 and 0.270, with no code error, and power_mw is 0.738 at tt (stage bench). step_err_mv rose at ss_cold from 0.0007 to 0.0142 mV, because the bench's step used to start from the 148 mV that the open-loop OTA had built up in p1 in the step's own direction, and now starts from 3 mV. At ss_hot, the worst corner of that row, it is 0.0182 against 0.0206 mV. settle_ns at ss_hot is unchanged at 251.5 ns (startup bench).
 
 ## Layout of the sampler
 
