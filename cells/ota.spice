@@ -83,7 +83,7 @@ xpc2 firstn vcp topn vdd sg13_lv_pmos w=6u l=0.35u ng=1
 * outputs apart on the few millivolts between the summing nodes in p1 and the
 * gap, and the Cf plates falling onto them at p2 took a summing node below vss.
 * The gate opens on the rising p2, so the amplify phase keeps its whole length.
-xeqn firstp p2b firstn vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 kohm with the PMOS at ss_cold, long for the lower threshold
+xeqn firstp p2b firstn vss sg13_lv_nmos w=2u l=0.5u ng=1 ; about 5 kohm with the PMOS at the slow corners, long for the lower threshold
 xeqp firstp p2 firstn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 4 um cost 0.8 degrees of phase margin at ff_cold
 
 * COMMON-MODE CONTROL

@@ -90,7 +90,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
   - A default select with every Cs plate on vrefp, from the start of p2 only: -157 mV at ss_cold, because it arrived about 0.8 ns after the step. With the output reset held through the gap as well: -94 mV.
   - The default from the end of p1 until the decision, with the reset through the gap: the summing nodes stayed at +100 mV or more at every corner, but the residue error rose to 0.611 mV at ss_cold and 0.549 mV at ss_hot (from 0.251 and 0.266), because the OTA is driven toward twice the input until the decision, and the sampling switches reached 64.2 mV gate to body at ss_hot.
   - The default ending one delay into p2, the vrefp switches as stacks whose second device opens only in p2: +58.9 mV at ss_cold and every summing-node junction reverse-biased, with residue errors of 0.262 to 0.322 mV. But the stacks' inner nodes were kicked 200 to 276 mV above vdd at the end of p2, the floating Cs plates rose to 1.151 V after the default, 70.9 mV past the supply, and the new gate's inner node 61 mV. forward_operation_mv rose to 275.8 mV at ss_cold. Not kept.
-  The OTA core now shorts firstp to firstn through a transmission gate (xeqn, 2 um at L = 0.5 um, and xeqp, 2 um) while p2 is low. The gate opens on the rising p2 itself, so the amplify phase keeps its whole length, and the core takes p2 and p2b as ports. The benches that place the core alone (amplify_phase, the open-loop copy of ota_step) hold it in its p2 state. At ss_cold the outputs end the gap at 0.55 and 0.51 V, and the lowest summing node from 650 ns on is +68.8 (ss_cold), +90.5 (ss_hot), +96.4 (tt) and +111.9 mV (ff_cold), so every summing-node junction stays reverse-biased (stress bench, extracted core). The worst junctions in operation are still the charger's well, at 175.9, 183.6, 227.3 and 276.5 mV. Gates of 4 um gave +71.4 mV at ss_cold but took 0.8 degrees off the differential margin at ff_cold, and 1 um gave +55.8 mV. With 2 um the margins are 67.09 and 70.38 degrees at ff_cold (67.48 and 70.55 before) and 74.58 and 74.70 degrees at ss_hot (ota_loop). residue_err_mv is 0.175 (tt) and 0.248 mV (ss_cold), against 0.250 and 0.270, with no code error, and power_mw is 0.738 at tt (stage bench). step_err_mv rose at ss_cold from 0.0007 to 0.0142 mV, because the bench's step used to start from the 148 mV that the open-loop OTA had built up in p1 in the step's own direction, and now starts from 3 mV. At ss_hot, the worst corner of that row, it is 0.0182 against 0.0206 mV. settle_ns at ss_hot is unchanged at 251.5 ns (startup bench).
+  The OTA core now shorts firstp to firstn through a transmission gate (xeqn, 2 um at L = 0.5 um, and xeqp, 2 um) while p2 is low. The gate opens on the rising p2 itself, so the amplify phase keeps its whole length, and the core takes p2 and p2b as ports. The benches that place the core alone (amplify_phase, the open-loop copy of ota_step) hold it in its p2 state. At ss_cold the outputs end the gap at 0.55 and 0.51 V, and the lowest summing node from 650 ns on is +68.8 (ss_cold), +90.5 (ss_hot), +96.4 (tt) and +111.9 mV (ff_cold), so every summing-node junction stays reverse-biased (stress bench, extracted core). The worst junctions in operation are still the charger's well, at 175.9, 183.6, 227.3 and 276.5 mV. Gates of 4 um gave +71.4 mV at ss_cold but took 0.8 degrees off the differential margin at ff_cold, and 1 um gave +55.8 mV on a copy of the stress deck. The 4 um run also read 51.7 mV of oxide stress at ss_cold, on the sampling switch x38 gate to body as vg falls at the end of p1 (29.0 mV in the run without the short). The waveforms of the two runs agree within a millivolt there, and only the time point at which the gate passes VIN + 0.3 V differs, so this is the open sampler row (51.7 mV in sampler_stress) and not the short. With 2 um the margins are 67.09 and 70.38 degrees at ff_cold (67.48 and 70.55 before) and 74.58 and 74.70 degrees at ss_hot (ota_loop). residue_err_mv is 0.175 (tt), 0.248 (ss_cold), 0.227 (ss_hot) and 0.162 mV (ff_cold), against 0.250, 0.270, 0.270 and 0.271, with no code error, and power_mw is 0.738 at tt (stage bench). step_err_mv rose from 0.0007 to 0.0142 mV at ss_cold, because the bench's step used to start from the 148 mV that the open-loop OTA had built up in p1 in the step's own direction, and now starts from 3 mV. It is 0.0096 (tt), 0.0182 (ss_hot) and 0.0063 mV (ff_cold), so the worst corner reads less than its 0.0206 mV before. The model settles each amplify phase from the output reset, which the stage now follows more closely, and agreement_mv at ss_hot is 0.0155 against 0.126 mV, sndr_db 56.30 against 56.28 dB, and the OTA noise at the input 357.2 against 357.6 uV (model bench). settle_ns is unchanged at 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), and the settled common-mode error moved from 2.86 to 2.77 mV at ss_hot and from 2.45 to 2.47 mV at ff_cold (startup bench).
 
 ## Layout of the sampler
 
