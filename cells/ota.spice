@@ -91,8 +91,8 @@ xeqp firstp p2 firstn vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 4 um cost 0.8 degrees
 * outputs, so a rising cmfb lowers the output common mode.
 xmtc cmtail vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16 ; 80 uA
 xma vss cmfb cmtail vdd sg13_lv_pmos w=40u l=0.35u ng=8 ; gm/ID 16, about 5 mV of output CM per uA of mismatch
-xmb1 foldp cmref cmtail vdd sg13_lv_pmos w=19u l=0.35u ng=4 ; 5 percent under half of xma, centres the output common mode on vcm
-xmb2 foldn cmref cmtail vdd sg13_lv_pmos w=19u l=0.35u ng=4
+xmb1 foldp cmref cmtail vdd sg13_lv_pmos w=20u l=0.35u ng=4 ; half of xma, centres the output common mode on vcm with the CMFB switches' charge
+xmb2 foldn cmref cmtail vdd sg13_lv_pmos w=20u l=0.35u ng=4
 
 * OUTPUT STAGE
 xdr1 outp firstp vdd vdd sg13_lv_pmos w=40u l=0.25u ng=8 ; 120 uA, gm/ID 12, short for the second pole
