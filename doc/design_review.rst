@@ -8,9 +8,7 @@ estimates without simulation; L findings come from the clean-clone run of the fi
 findings from the clean-clone run of 1207e6c. The fix, the test or run that answers the finding, and its result are kept
 in the table below.
 
-Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit
-0a446f8, which runs ``signoff run`` on both configurations in signoff/; "run of d12d4be" is the
-clean-clone run before the bench cuts and the pre driver of that commit. "sim" is ``signoff sim
+Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit ac3347c, which runs ``signoff run`` on both configurations in signoff/; "run of d12d4be" is the clean-clone run before the first bench cuts and the pre driver, and "run of 0a446f8" the clean-clone run before the first-stage short, the p1 driver and the second bench cuts. "sim" is ``signoff sim
 signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
 (doc/crossed_corners.md). Open rows stand in signoff/pending.
 
@@ -31,9 +29,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - PMOS gate driven inside the bootstrap (low in pre, on node P after), n-well on P. NMOS
        reaches the gate through the vdd-gated xmtg. pre ends before p1d.
      - vgs bench (vg_track_err_mv, precharge_err_mv); stress bench
-     - VGS varies by 8.2 to 10.6 mV over the input range at the end of tracking on the extracted
+     - VGS varies by 8.2 to 10.5 mV over the input range at the end of tracking on the extracted
        core, so the PMOS no longer drains the boost capacitor (vgs bench, CI run). The precharge
-       error is 14.0 (tt), 38.9 (ss_cold), 16.2 (ss_hot) and 14.5 mV (ff_cold) against 5 mV: open.
+       error is 14.0 (tt), 38.9 (ss_cold), 16.0 (ss_hot) and 14.5 mV (ff_cold) against 5 mV: open.
        The gate of the precharge devices stays within the supply on the extracted sampler at tt,
        ss_hot and ff_cold (sampler_stress bench, CI run).
    * - DR2
@@ -51,7 +49,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - One switch per separately switched plate group, all on the half's boosted gate.
      - stage bench; sampler bench
-     - Residue error 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot) and 0.271 mV (ff_cold) on the
+     - Residue error 0.175 (tt), 0.249 (ss_cold), 0.228 (ss_hot) and 0.165 mV (ff_cold) on the
        extracted core, 0 code errors at every corner (stage bench, CI run). The stage bench does not
        print the reference currents over p2.
    * - DR4
@@ -88,8 +86,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - ota_loop bench, now loaded by the stage's own cells
      - The summing nodes sit at 0.350 to 0.353 V and the outputs at 0.601 to 0.606 V in the
        operating point, against 0.337 to 0.342 V and 0.596 to 0.600 V at the end of p2 in the
-       startup bench. Phase margins 67.5 to 76.4 degrees differential and 70.5 to 77.0 degrees
-       common-mode (ota_loop bench, CI run, with the extracted sampler).
+       startup bench. Phase margins 67.0 to 76.0 degrees differential and 70.3 to 76.7 degrees common-mode (ota_loop bench, CI run, with the extracted sampler).
    * - DR8
      - The model could not agree within 0.3 mV with noise, offsets and injection left out.
      - medium
@@ -98,8 +95,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - model bench at tt with noise on and off; tests/test_measure.py and tests/test_model.py (a
        residue paired with another conversion's D must fail)
      - Both tests pass. At tt the model's SNDR is 56.78 dB with noise and 60.25 dB without it (model
-       bench, run of d12d4be), and the agreement, with noise and comparator offsets off, is 0.136 mV
-       (0.126 to 0.160 mV over the corners, against 0.3; model bench, CI run, extracted core).
+       bench, run of d12d4be), and the agreement, with noise and comparator offsets off, is 0.024 mV (0.018 to 0.039 mV over the corners, against 0.3; model bench, CI run, extracted core).
        Charge injection and kick enter as an offset for each D from three calibration conversions
        of the same run, which are not among the eight.
    * - DR9
@@ -108,7 +104,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - Refresh equal to sense (100 fF), and settling defined on output common mode and tail
        current.
      - startup bench, every corner
-     - settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
+     - settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
        against vcm and the designed 80 uA tail (startup bench, CI run). At the crossed corners
        ff_hot_low and ff_cold_wcs the common mode settles 5.6 and 5.2 mV above vcm, so the row
        misses there: listed (crossed_corners).
@@ -117,9 +113,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 231 bench-minutes of benches and 31 of faults in the CI run, 262 against the plan's 200 with
-       faults (273 of benches alone in the run of d12d4be). .ci/run took 44 minutes on 8 cores.
-       Open (signoff/pending, ci_time); see M1.
+     - 202 bench-minutes of benches and 26 of faults in the CI run, 228 against the plan's 200 with
+       faults (262 in the run of 0a446f8). .ci/run took 39 minutes on 8 cores. Open
+       (signoff/pending, ci_time); see M1.
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
@@ -143,7 +139,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        ratio (the kit's 1 percent um over the square root of 82.4 um2, over the square root of 2
        for two independent halves), at the worst point of its 3-sigma circle with the Cs split.
        Mismatch alone takes the SNDR from 61.4 to 59.6 dB at ss_hot (model bench, run of d12d4be),
-       and the whole SNDR is 56.28 dB there (model bench, CI run).
+       and the whole SNDR is 56.29 dB there (model bench, CI run).
    * - R2.1
      - The next stage had no sampling edge of its own. Sampling 0.2 ns after the flip switches
        opened would cost about 1.3 mV at the residue.
@@ -158,15 +154,15 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - Each line set from a timed run at ss_cold and the content cut to fit.
      - tools/bench_minutes.py on the full run; the whole .ci/run time
-     - 262 bench-minutes with faults in the CI run against 200. Open (signoff/pending, ci_time); see
+     - 228 bench-minutes with faults in the CI run against 200. Open (signoff/pending, ci_time); see
        M1 and R4.5.
    * - R3.2
      - The precharge PMOS's floating n-well is forward-biased during power-up.
      - high
      - Every floating n-well follows the higher of the nodes its p+ diffusions touch.
      - stress bench over the power-up ramp, worst three devices named
-     - Open: the well switch is not kept. The charger PMOS's well on P is 482 to 664 mV forward
-       during the supply ramp, because P lags vdd (stress bench, CI run). Four well switches were
+     - Open: the well switch is not kept. The charger PMOS's well on P is 481 to 666 mV forward
+       during the supply ramp, because P lags vdd (stress bench, CI run). Five well switches were
        tried for operation (M2); the ramp is taken up with the power-down mode.
    * - R3.3
      - The VGS budget left out the terms that broke the first cut.
@@ -174,7 +170,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - VGS split into precharge error, boost step, droop and an extraction allowance, each
        printed by the vgs bench.
      - vgs bench at every corner, on the extracted core
-     - On the extracted core dvgs_mv is 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.6 mV (ff_cold)
+     - On the extracted core dvgs_mv is 9.6 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.5 mV (ff_cold)
        (vgs bench, CI run), after the bootstrap was drawn as one compact group with its inner nets
        on short tracks. The precharge error, 14.0 to 38.9 mV, stays open (DR1).
    * - R3.4
@@ -185,7 +181,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - residue row on the extracted core; the extracted coupling of the summing node; the model's
        agreement row, with Cs/Cf read from the extracted netlist at each corner
      - The model reads Cs/Cf as 0.99976 to 0.99980 (model bench, run of d12d4be) and agrees with the
-       transistors within 0.160 mV at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
+       transistors within 0.039 mV at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
        fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit gave 4.8,
        5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.250 to 0.271 mV on the
        extracted core, 0 code errors at every corner (stage bench, CI run).
@@ -196,8 +192,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        value over at least 2000 ns past the ramp, and prints the run's length when it never
        settles.
      - startup bench; tests/test_startup.py (a slowly decaying common mode must fail)
-     - The tests pass, the decaying case among them. settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5
-       (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup
+     - The tests pass, the decaying case among them. settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured against vcm and the designed 80 uA tail (startup
        bench, CI run).
    * - L1
      - Both stress rows 316 to 418 mV at every corner; 280 to 350 of 471 MOS over 50 mV.
@@ -206,17 +201,17 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        tapered drivers, threshold switches that hold past p2, the bootstrap on the topology of
        Eo et al., Fig. 4.
      - stress bench, every corner, worst three devices and a count by block
-     - excess_mv is 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot) and 58.6 mV (ff_cold), and forward_mv
-       482.4 to 664.1 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
-       first cut. At ff_cold 2 of 546 devices pass 50 mV on the oxide row (the bootstraps' gm
-       pull-ups, M4) and 68 on the junction row: the sampler 52, the OTA 10, the MDAC 4, the
-       next-stage load 2. Open.
+     - excess_mv is 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.4 mV (ff_cold), and forward_mv
+       481.3 to 665.7 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
+       first cut. No device of 547 passes 50 mV on the oxide row at any corner. At ff_cold 67 pass
+       it on the junction row: the sampler 50, the OTA 11, the MDAC 4, the next-stage load 2. The
+       oxide row is met and the junction row open.
    * - L2
      - VGS variation 27.6 mV at ss_hot; precharge error 15.6 mV at ss_cold.
      - high
      - New bootstrap, 1.8 pF boost capacitor, smaller devices on the boosted nodes.
      - vgs bench, every corner
-     - On the extracted core dvgs_mv is 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.6 mV (ff_cold)
+     - On the extracted core dvgs_mv is 9.6 (tt), 8.2 (ss_cold), 9.1 (ss_hot) and 10.5 mV (ff_cold)
        (vgs bench, CI run). The precharge error is 14.0 to 38.9 mV, open (DR1).
    * - L3
      - The vgs bench loaded the plates with ideal switches.
@@ -229,14 +224,14 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - The three benches instantiate sampler, mdac, next_stage and clockgen.
      - ota_loop, ota_step, startup
-     - Phase margins 67.5 to 76.4 degrees differential and 70.5 to 77.0 degrees common-mode
+     - Phase margins 67.0 to 76.0 degrees differential and 70.3 to 76.7 degrees common-mode
        (ota_loop bench, CI run, with the extracted sampler).
    * - L5
      - settle_ns was measured against its own last sample.
      - high
      - measure/startup.py against vcm and the designed 80 uA tail.
      - tests/test_startup.py; startup bench
-     - settle_ns 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
+     - settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
        against vcm and the designed 80 uA tail (startup bench, CI run).
    * - L6
      - The staircase rose about 16 mV a conversion, so no conversion started from a distant
@@ -245,7 +240,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - 40 levels in a fixed scrambled order (every seventh level of the sorted list), so the
        residue jumps by 0.28 V at least and 0.42 V on average.
      - stage bench, every corner
-     - Residue error 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot) and 0.271 mV (ff_cold) on the
+     - Residue error 0.175 (tt), 0.249 (ss_cold), 0.228 (ss_hot) and 0.165 mV (ff_cold) on the
        extracted core, 0 code errors at every corner (stage bench, CI run). Each level now steps 2
        ns after the clock rises, once the next stage has taken the previous residue; a step 0.3 ns
        before that edge had cost up to 1.6 mV.
@@ -255,7 +250,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - The decision latches start from .ic and one warm-up conversion runs first.
      - subadc bench, 80 runs
-     - All 80 runs finish. The absolute mean plus 3 sigma is at most 39.4 mV (+VREF/4) and 35.5 mV (-VREF/4), both
+     - All 80 runs finish. The absolute mean plus 3 sigma is at most 39.4 mV (+VREF/4) and 35.6 mV (-VREF/4), both
        at ff_cold, against 60 mV (subadc bench, CI run, extracted sampler).
    * - L8
      - No run had driven a comparator to its deadline.
@@ -287,74 +282,90 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        oxide_operation and junctions_operation hold operation to 50 mV at every corner.
      - stress bench, every corner; tests/test_measure.py (a fault placed on either side of the
        boundary, a boundary past the run)
-     - The tests pass. In operation the oxide is 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot) and 58.6
-       mV (ff_cold), and the junctions 227.4, 175.9, 183.8 and 276.6 mV; on the ramp 50.6, 48.9,
-       45.5 and 53.5 mV, and 539.1, 664.1, 563.7 and 482.4 mV (stress bench, CI run). Both
-       operation rows are open (M2, M3, M4). The ramp's three attempts and the 20 us ramp come
-       with the power-down mode.
+     - The tests pass. In operation the oxide is 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.4
+       mV (ff_cold), met, and the junctions 223.4, 175.7, 181.7 and 271.0 mV; on the ramp 38.5,
+       48.7, 38.9 and 47.6 mV, and 541.9, 665.7, 562.5 and 481.3 mV (stress bench, CI run).
+       junctions_operation is open (M2). The ramp's three attempts and the 20 us ramp come with the
+       power-down mode.
    * - R4.5
      - The CI table could not hold its 200 bench-minutes with the faults' reruns in it.
      - high
      - Each line from the slowest recorded run at ss_cold, the faults line holding every bench that
        a fault reruns, a reserve of 12.
      - tools/bench_minutes.py, which prints every line with its budget, faults included
-     - Measured against budget in the CI run: stage 26/32, subadc 52/26, sampler 28/26, stress
-       35/18, startup 25/12, model 21/14, vgs 19/10, sampler_stress 11/10, ota_step, ota_loop, ron
-       and deadline 11/8, logic and flow 2/4, faults 31/26; 262 in all. Open (ci_time); see M1.
+     - Measured against budget in the CI run: stage 25/32, subadc 43/26, sampler 27/26, stress
+       32/18, startup 22/12, model 18/14, vgs 12/10, sampler_stress 13/10, ota_step, ota_loop, ron
+       and deadline 10/8, logic and flow 2/4, faults 26/26; 228 in all. Open (ci_time); see M1.
    * - M1
      - CI took 48.6 minutes on 8 cores, about 266 bench-minutes of benches and 33 of faults
        against 200, past the 120-minute limit on a machine with 2 cores.
      - high
-     - The stage bench at reltol 1e-3 (the same D everywhere, no residue moved by more than 45
-       uV at ss_cold), the subadc bench with trapezoidal integration (the same thresholds in the
-       nominal run and four mismatch samples), the sampler bench on 32 samples of a 9.375 MHz tone
-       with trapezoidal integration. Trapezoidal integration or reltol 1e-3 on the stress bench
-       moved its overshoot by 1.8 and 3.2 mV, and on the startup bench gained nothing, so they were
-       not kept. No row lost a corner or a mismatch sample.
+     - The stage bench at reltol 1e-3 (the same D everywhere, no residue moved by more than 45 uV at
+       ss_cold), the subadc bench with trapezoidal integration (the same thresholds in the nominal
+       run and four mismatch samples), the sampler bench on 32 samples of a 9.375 MHz tone with
+       trapezoidal integration. Then the vgs bench at reltol 3e-4 with one settling conversion and
+       KLU (dvgs_mv within 0.06 mV), the subadc pause on the pc edge, KLU in the startup bench, and
+       steps of up to 1 ns in the model's ron deck with a shorter stage run, each against the
+       unchanged bench. Trapezoidal integration or reltol 1e-3 on the stress bench, and trapezoidal
+       integration or twice the truncation tolerance on the startup bench, moved the figures that
+       their rows judge, so they were not kept. No row lost a corner or a mismatch sample.
      - tools/bench_minutes.py on the CI run; the whole .ci/run time
-     - 231 bench-minutes of benches and 31 of faults, 262 in all, and 44 minutes on 8 cores (CI
-       run). stage 58 to 26, subadc 65 to 52, sampler 53 to 28 against the run of d12d4be; the
-       other benches ran a quarter to a third longer a run with the same content. About 131
-       minutes on 2 cores. Open (ci_time).
+     - 202 bench-minutes of benches and 26 of faults, 228 in all, and 39 minutes on 8 cores (CI
+       run), against 262 and 44 minutes in the run of 0a446f8 and 299 in that of 1207e6c. About 114
+       minutes on 2 cores, under the 120-minute limit, but subadc (43 against 26), stress (32
+       against 18) and startup (22 against 12) stay over their lines. Open (ci_time).
    * - M2
      - The charger's n-well on P is 177 to 277 mV forward after every fall of clk, not only on the
        ramp, because P falls below vdd as the gate charge returns into q.
      - high
      - Tried: a well on the higher of P and vdd (p side gated by z, vdd side gated by vg), in four
-       versions, with xmzu widened and q slowed so xmt opens before P falls. The best gave 60 to
-       76 mV, DRC clean and LVS matched, but loaded vg with a VIN-dependent capacitance (dvgs_mv
-       19.5 to 20.4 mV against 20) and left the sampling switches 65.2 mV gate to body at ss_hot
-       (sampler_stress). Not kept (doc/design-notes.md).
+       versions, with xmzu widened and q slowed so xmt opens before P falls. The best gave 60 to 76
+       mV, DRC clean and LVS matched, but loaded vg with a VIN-dependent capacitance (dvgs_mv 19.5
+       to 20.4 mV against 20) and left the sampling switches 65.2 mV gate to body at ss_hot
+       (sampler_stress). A fifth, with no wide gate on vg (switches gated by z, vdd, c and p, and a
+       1 um pull-up gated by vg), gave 274.5, 128.7 and 124.0 mV at ff_cold on a short stress deck,
+       because z stays at q until vg has fallen and carries the well down with P. The analysis in
+       doc/design-notes.md shows why: the boost leaves the capacitor short by vdd Cg/(Cb + Cg), so P
+       must dip unless refilled as q falls, and no node that moves before q falls can open a p-side
+       switch without loading vg. Not kept.
      - stress bench, junctions_operation; vgs; sampler_stress
-     - Open: 227.4 (tt), 175.9 (ss_cold), 183.8 (ss_hot), 276.6 mV (ff_cold) in operation (stress
-       bench, CI run), 24 to 30 devices of the sampler past 50 mV. signoff/pending
+     - Open: 223.4 (tt), 175.7 (ss_cold), 181.7 (ss_hot), 271.0 mV (ff_cold) in operation (stress
+       bench, CI run), 22 devices of the sampler past 50 mV at each corner. signoff/pending
        (junctions_operation, junctions).
    * - M3
      - At the start of p2 with the over-range tone the summing nodes reach -140 mV at ss_cold and
        -63 mV at ss_hot, forward-biasing the bottom-plate switches' drains.
      - high
-     - Cause found: the open-loop OTA drives its outputs to 0.14 and 0.80 V in p1 and the gap, and
-       the flipped Cf plate lands there. Tried: a default select of every Cs plate on vrefp from
-       p2 (-157 mV), with the output reset held through the gap (-94 mV), the default from the end
-       of p1 (+100 mV, but residue 0.611 mV at ss_cold), and the default ending one delay into p2
-       with stacked vrefp switches (+58.9 mV, but new 200 to 276 mV junctions). A short of the
-       OTA's first stage outside p2 gave +67 mV on a quick deck and is the fix at the cause; it
-       needs a port that every OTA bench and fault patch names, and is not built.
+     - The OTA core shorts its first-stage outputs (firstp, firstn) through a transmission gate (2
+       um at L = 0.5 um and 2 um) while p2 is low, opening on the rising p2, so the open-loop OTA no
+       longer drives its outputs apart in p1 and the gap. The core takes p2 and p2b as ports, and
+       the benches that place it alone hold it in its p2 state. Four select and reset variants tried
+       before it each broke the residue or added junctions (doc/design-notes.md).
      - stress bench in operation; stage bench for the residue
-     - Open: x53 at 139.5 mV forward at ss_cold in operation (stress bench, CI run).
-       signoff/pending (junctions_operation).
+     - The summing nodes stay at +72 mV (ss_cold), +90 mV (ss_hot), +94 mV (tt) and +107 mV
+       (ff_cold) or above from 650 ns on, so no summing-node junction is forward (stress bench, CI
+       run). Residue error 0.165 to 0.249 mV against 0.250 to 0.271 before, phase margins 67.0
+       degrees differential and 70.3 degrees common-mode at ff_cold, step_err_mv 0.0199 mV or less,
+       agreement_mv 0.018 to 0.039 mV (CI run). Closed.
    * - M4
      - pre overshoots both rails by 39 to 66 mV at every corner; gm of the bootstrap is kicked 59
        mV above vdd at ff_cold.
      - medium
      - pre and preb have a driver of their own, preb kept 10 to 80 ps behind pre so the node still
-       at its rail is never kicked past it, and pre's edges 86 to 196 ps into 26 fF. gm: 19 fF on
-       gm was tried inside the M2 well switch (40.2 mV at ff_cold) but not kept with it.
+       at its rail is never kicked past it, and pre's edges 86 to 196 ps into 26 fF. p1 and p1b have
+       a driver of their own too, whose p1b side has a 0.9 um pull-down in its first stage, so p1b
+       rises 25 (ff_cold) to 74 ps (ss_cold) after p1 falls and the dummy on p1 takes back the kick
+       of xmpd on gm. With p1b later the CMFB's switches left the output common mode 5.17 mV above
+       vcm at ff_cold (startup bench, CI run of d0d4544), so xmb1 and xmb2 went from 19 to 20 um,
+       half of xma, to re-centre it.
      - stress bench, every corner; stage and vgs benches for the phase order and precharge
-     - pre passes the rails by 9.7 to 25.9 mV (stress bench, sim), and no clock-generator device
-       passes 50 mV in the CI run; pre_gap_ns 0.23 ns at ff_cold, precharge error 14.0 to 38.9 mV
-       against 27.8 to 52.0 before (CI run). gm is open: 53.1 mV at tt and 58.6 mV at ff_cold
-       (x147, x152; oxide_operation, oxide_stress).
+     - pre passes the rails by 9.7 to 25.9 mV (stress bench, sim). gm stays within 17 to 20 mV of
+       vdd (stress bench, sim), and oxide_stress and oxide_operation are met at every corner: 40.5
+       (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.4 mV (ff_cold), set by the sub-ADC's force PMOS
+       and the p1 driver's last PMOS (stress bench, CI run). pre_gap_ns 0.23 ns and nonoverlap_ns
+       0.58 ns at ff_cold; the start-up common mode is -2.07 to 2.27 mV from vcm and settle_ns at
+       most 401.5 ns (CI run). sfdr_db fell to 105.1 (tt) and 89.7 dB (ss_hot) from 107.5 and 91.1.
+       Closed.
    * - M5
      - In a fresh clone ``make`` stopped at once, because no GDS of the sampler was there.
      - high

@@ -24,25 +24,25 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 0a446f8, the last to change a cell, bench, measurement or configuration, which runs `signoff run` on signoff/sampler.toml and signoff/stage.toml. The commits after it change documents only. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. signoff prints "met on the schematic" for every row of the stage configuration, because the other blocks are schematics. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit ac3347c, the last to change a cell, bench, measurement or configuration, which runs `signoff run` on signoff/sampler.toml and signoff/stage.toml. The commits after it change documents only. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. signoff prints "met on the schematic" for every row of the stage configuration, because the other blocks are schematics. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Sampler SFDR, 9.375 MHz tone, 32 samples | at least 66 dB, every corner | 107.5 (tt), 91.1 (ss_cold), 91.1 (ss_hot), 100.5 dB (ff_cold) | extracted | sampler bench, CI run |
-| Sampler SFDR at tt (stretch) | at least 72 dB | 107.5 dB | extracted | sampler bench, CI run |
-| Switch VGS variation over the input range | at most 20 mV, every corner | 9.5 (tt), 8.2 (ss_cold), 9.1 (ss_hot), 10.6 mV (ff_cold); the 10 mV stretch misses at ff_cold | extracted | vgs bench, CI run |
-| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.250 (tt), 0.270 (ss_cold), 0.270 (ss_hot), 0.271 mV (ff_cold) | extracted | stage bench, CI run |
+| Sampler SFDR, 9.375 MHz tone, 32 samples | at least 66 dB, every corner | 105.1 (tt), 90.3 (ss_cold), 89.7 (ss_hot), 103.8 dB (ff_cold) | extracted | sampler bench, CI run |
+| Sampler SFDR at tt (stretch) | at least 72 dB | 105.1 dB | extracted | sampler bench, CI run |
+| Switch VGS variation over the input range | at most 20 mV, every corner | 9.6 (tt), 8.2 (ss_cold), 9.1 (ss_hot), 10.5 mV (ff_cold); the 10 mV stretch misses at ff_cold | extracted | vgs bench, CI run |
+| Residue error against 2 VIN - D VREF | at most 1.0 mV, every corner | 0.175 (tt), 0.249 (ss_cold), 0.228 (ss_hot), 0.165 mV (ff_cold) | extracted | stage bench, CI run |
 | Conversions missing the ideal code by more than 1 LSB | 0, every corner | 0 of 40 at every corner | extracted | stage bench, CI run |
-| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | worst 39.4 mV (+VREF/4) and 35.5 mV (-VREF/4), both at ff_cold | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
-| Differential and common-mode phase margin | at least 55 degrees, every corner | 67.5 to 76.4 and 70.5 to 77.0 degrees | extracted sampler, schematic OTA | ota_loop bench, CI run |
-| OTA bias and CMFB start-up | at most 2000 ns, every corner | 200.7 (tt), 351.5 (ss_cold), 251.5 (ss_hot), 150.3 ns (ff_cold) | extracted | startup bench, CI run |
-| Power | at most 1.4 mW at tt | 0.74 mW | extracted | stage bench, CI run |
-| Oxide stress over the supply | at most 50 mV, every corner | 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot), 58.6 mV (ff_cold), open | extracted | stress bench, CI run |
-| Junction forward bias | at most 50 mV, every corner | 539.1 (tt), 664.1 (ss_cold), 563.7 (ss_hot), 482.4 mV (ff_cold), open | extracted | stress bench, CI run |
+| Sub-ADC threshold error, 20 mismatch samples | at most 60 mV at 3 sigma, every corner | worst 39.4 mV (+VREF/4) and 35.6 mV (-VREF/4), both at ff_cold | extracted | subadc bench, CI run; the absolute mean plus 3 sigma |
+| Differential and common-mode phase margin | at least 55 degrees, every corner | 67.0 to 76.0 and 70.3 to 76.7 degrees | extracted sampler, schematic OTA | ota_loop bench, CI run |
+| OTA bias and CMFB start-up | at most 2000 ns, every corner | 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot), 150.3 ns (ff_cold) | extracted | startup bench, CI run |
+| Power | at most 1.4 mW at tt | 0.73 mW | extracted | stage bench, CI run |
+| Oxide stress over the supply | at most 50 mV, every corner | 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot), 49.4 mV (ff_cold) | extracted | stress bench, CI run |
+| Junction forward bias | at most 50 mV, every corner | 541.9 (tt), 665.7 (ss_cold), 562.5 (ss_hot), 481.3 mV (ff_cold), open | extracted | stress bench, CI run |
 | Oxide stress of the drawn sampler alone | at most 50 mV, every corner | 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot), 41.1 mV (ff_cold); ss_cold open | extracted | sampler_stress bench, CI run |
 | DRC and LVS of the drawn sampler | 0 errors, match | 0 errors, match | layout | signoff/sampler.toml, CI run |
-| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.78 (tt), 56.69 (ss_cold), 56.28 (ss_hot), 56.86 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
-| Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.136 (tt), 0.128 (ss_cold), 0.126 (ss_hot), 0.160 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
+| SNDR with an ideal 9-bit back end, 9.497 MHz at -0.5 dBFS | at least 56 dB, model, every corner | 56.71 (tt), 56.68 (ss_cold), 56.29 (ss_hot), 56.85 dB (ff_cold) | model, parameters from block runs on the extracted core | model bench, CI run |
+| Model against transistors, largest residue difference | at most 0.3 mV, every corner | 0.024 (tt), 0.039 (ss_cold), 0.018 (ss_hot), 0.022 mV (ff_cold) | model against its own short stage run, extracted | model bench, CI run |
 | Stage-code logic against the model's vectors | 0 failures | 0 of 309 vectors | RTL in Icarus | logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus | logic bench, CI run |
 | Setup and hold slack, slow and fast corners, 5 percent derate | not negative | 33.99 ns setup (slow), 0.205 ns hold (fast) | routed logic | flow bench, CI run |
@@ -52,18 +52,18 @@ The project adds rows of its own for the budgets and orderings that these rest o
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| Non-overlap of p1 and p2 | at least 0.4 ns | 0.53 ns (ff_cold) to 1.99 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| p1e falls before p1 | at least 0.1 ns | 0.40 ns (ff_cold) to 1.12 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| Non-overlap of p1 and p2 | at least 0.4 ns | 0.58 ns (ff_cold) to 2.14 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| p1e falls before p1 | at least 0.1 ns | 0.35 ns (ff_cold) to 0.98 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
 | p2e, the next stage's sampling edge, falls before p2 | at least 0.1 ns | 0.38 ns (ff_cold) to 1.02 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| pre ends before p1d rises | at least 0.1 ns | 0.23 ns (ff_cold) to 0.60 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
-| Boosted gate against VIN before p1d | at most 5 mV | 14.0 (tt), 38.9 (ss_cold), 16.2 (ss_hot), 14.5 mV (ff_cold), open | extracted | vgs bench, CI run |
+| pre ends before p1d rises | at least 0.1 ns | 0.23 ns (ff_cold) to 0.62 ns | schematic clock generator, extracted sampler load | stage bench, CI run |
+| Boosted gate against VIN before p1d | at most 5 mV | 14.0 (tt), 38.9 (ss_cold), 16.0 (ss_hot), 14.5 mV (ff_cold), open | extracted | vgs bench, CI run |
 | Sampling-switch resistance at mid-range, ss_hot | at most 40 ohm | 29.1 ohm | extracted | ron bench, CI run |
-| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0206 mV (ss_hot) or less | extracted sampler, schematic OTA | ota_step bench, CI run |
+| Closed-loop error 20 ns after a 0.5 V step | at most 0.2 mV | 0.0199 mV (ss_hot) or less | extracted sampler, schematic OTA | ota_step bench, CI run |
 | OTA gain at the ends of the swing, ss_cold | at least 72 dB | 76.4 dB | extracted sampler, schematic OTA | ota_step bench, CI run |
 | Comparators forced by the deadline with equal inputs | 2 of 2, every corner | 2 of 2 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
 | Select pairs disagreeing with dh, dl after a forced decision | 0, every corner | 0 at every corner | extracted sampler, schematic sub-ADC | deadline bench, CI run |
-| Oxide stress over the supply from the first conversion after the ramp | at most 50 mV, every corner | 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot), 58.6 mV (ff_cold), open | extracted | stress bench, CI run |
-| Junction forward bias from the first conversion after the ramp | at most 50 mV, every corner | 227.4 (tt), 175.9 (ss_cold), 183.8 (ss_hot), 276.6 mV (ff_cold), open | extracted | stress bench, CI run |
+| Oxide stress over the supply from the first conversion after the ramp | at most 50 mV, every corner | 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot), 49.4 mV (ff_cold) | extracted | stress bench, CI run |
+| Junction forward bias from the first conversion after the ramp | at most 50 mV, every corner | 223.4 (tt), 175.7 (ss_cold), 181.7 (ss_hot), 271.0 mV (ff_cold), open | extracted | stress bench, CI run |
 
 At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md, `make crossed` on 0a446f8).
 
@@ -73,12 +73,12 @@ The stress bench ramps the supply, references and bias over 600 ns with the cloc
 
 | Corner | Oxide, ramp | Oxide, operation | Junction, ramp | Junction, operation |
 |---|---|---|---|---|
-| tt | sampler 2 | sampler 2 | sampler 52, OTA 6, MDAC 4, clock generator 1, next-stage load 2 | sampler 24 |
-| ss_cold | none | none | sampler 38, OTA 2, MDAC 2, next-stage load 4 | sampler 30 |
-| ss_hot | none | none | sampler 42, OTA 2, MDAC 2, next-stage load 2 | sampler 26 |
-| ff_cold | sampler 2 | sampler 2 | sampler 48, OTA 10, MDAC 4, next-stage load 2 | sampler 24, next-stage load 1 |
+| tt | none | none | sampler 50, OTA 7, MDAC 4, clock generator 1, next-stage load 2 | sampler 22 |
+| ss_cold | none | none | sampler 38, OTA 3, MDAC 2, next-stage load 4 | sampler 22 |
+| ss_hot | none | none | sampler 42, OTA 3, MDAC 2, next-stage load 2 | sampler 22 |
+| ff_cold | none | none | sampler 46, OTA 11, MDAC 4, next-stage load 2 | sampler 22, next-stage load 1 |
 
-The two oxide devices are the slow gm pull-ups of the bootstraps (53.1 mV at tt, 58.6 mV at ff_cold), kicked above vdd when p1b rises before p1 falls. In operation the junctions past 50 mV are the charger's n-well on p after every end of p1 (227 to 277 mV), the devices beside it on p, and at ss_cold the bottom-plate switches of the summing nodes at the start of p2 (140 mV). On the ramp p lags vdd and the OTA, MDAC plates and next-stage load are kicked past the rails while the supply rises. doc/design-notes.md gives the attempts at each.
+No device passes 50 mV on the oxide rows. The worst are the sub-ADC's force PMOS (49.4 mV at ff_cold) and the last PMOS of the p1 driver (49.2 mV at ss_cold). In operation the junctions past 50 mV are the charger's n-well on p after every end of p1 (176 to 271 mV) with the devices beside it on p, and at ff_cold the next-stage load's track switch as p2 ends (56 mV). The summing nodes, which stepped to -140 mV at ss_cold at the start of p2, now stay at +72 mV or more at every corner from 650 ns on (xp at ss_cold), since the OTA's first stage is shorted outside p2. On the ramp p lags vdd and the OTA, MDAC plates and next-stage load are kicked past the rails while the supply rises. doc/design-notes.md gives the attempts at each.
 
 ## Ports
 
@@ -152,10 +152,10 @@ rtl/stage_code.sv registers dh and dl on clk, gives the stage code D and the fla
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project.
 
-| Fault | Must fail | Result in the CI run of 0a446f8 |
+| Fault | Must fail | Result in the CI run of ac3347c |
 |---|---|---|
-| nulling_resistor_tenth: the OTA's nulling resistors at a tenth of their length | phase_margin_dm | caught, 46.9 degrees at ff_cold |
-| miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 9.51 mV at ss_hot |
+| nulling_resistor_tenth: the OTA's nulling resistors at a tenth of their length | phase_margin_dm | caught, 46.6 degrees at ff_cold |
+| miller_capacitor_doubled: the OTA's Miller capacitors at twice their area | model_agreement | caught, 4.56 mV at ss_hot |
 | correction_weight_doubled: the redundancy correction with a stage weight of 512 | logic_bench | caught, 200 failures |
 | pulldown_without_guard: the bootstrap's gate pull-down without its vdd-gated NMOS, schematic and layout | sampler oxide_stress | open, because the row misses at ss_cold without the fault |
 
@@ -163,25 +163,25 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 Every bench is a plain ngspice deck in benches/. Sources feed the stage through 25 ohm (inputs), 20 ohm (references) and 50 ohm (clock), and the residue drives a half-scale copy of a next-stage input network (benches/next_stage.spice). Measurement code is Python in measure/, with its tests in tests/.
 
-| Bench | Prints | Minutes a run in the CI run of 0a446f8 (tt, ss_cold, ss_hot, ff_cold) | In all | Budget line |
+| Bench | Prints | Minutes a run in the CI run of ac3347c (tt, ss_cold, ss_hot, ff_cold) | In all | Budget line |
 |---|---|---|---|---|
-| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.9, 0.8, 0.8, 0.8 a sample | 52 | 26 |
-| stress | excess_mv, forward_mv over every MOS of the run's netlist, over the whole run, on the ramp and in operation, with the worst devices and a count by block | 9.2, 8.6, 8.3, 8.8 | 35 | 18 |
-| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 32 samples | 6.8, 7.3, 6.8, 6.7 | 28 | 26 |
-| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 6.0, 7.3, 7.0, 6.1 | 26 | 32 |
-| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 6.1, 6.9, 6.4, 5.9 | 25 | 12 |
-| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 5.1, 5.7, 5.1, 5.3 | 21 | 14 |
-| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 4.6, 5.0, 4.7, 4.6 | 19 | 10 |
-| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.0, 2.4, 2.6, 3.1 | 11 | 10 |
-| ota_step | step_err_mv, gain_min_db | 1.7, 1.7, 1.6, 1.5 | 7 | 8 with the next three |
-| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.7, 0.6, 0.6, 0.7 | 3 | |
+| subadc | err_high_mv, err_low_mv by bisection, 20 mismatch samples a corner | 0.8, 0.7, 0.5, 0.5 a sample | 43 | 26 |
+| stress | excess_mv, forward_mv over every MOS of the run's netlist, over the whole run, on the ramp and in operation, with the worst devices and a count by block | 8.0, 8.1, 7.6, 8.5 | 32 | 18 |
+| sampler | sfdr_db of the summing-node differential late in p2, MDAC at D = 0, 32 samples | 6.2, 7.3, 6.5, 6.7 | 27 | 26 |
+| stage | code_errors, residue_err_mv, power_mw, phase order, on 40 levels in a scrambled order | 6.1, 6.3, 6.4, 5.9 | 25 | 32 |
+| startup | settle_ns against vcm and the designed tail current, from a supply ramp | 4.9, 6.0, 5.3, 5.3 | 22 | 12 |
+| model | sndr_db with each of its terms, agreement_mv, the model's and the transistors' largest residue error (command bench, model/bench.py) | 4.5, 4.7, 4.4, 4.6 | 18 | 14 |
+| sampler_stress | excess_mv of the drawn sampler alone, extracted (signoff/sampler.toml) | 3.4, 3.1, 3.1, 3.4 | 13 | 10 |
+| vgs | dvgs_mv, boost_step_mv, vg_track_err_mv, precharge_err_mv and the phase order, plates loaded by the mdac and subadc cells | 2.8, 2.8, 2.9, 3.2 | 12 | 10 |
+| ota_step | step_err_mv, gain_min_db | 1.5, 1.6, 1.3, 1.3 | 6 | 8 with the next three |
+| deadline | deadline_forced, select_errors with both inputs of each comparator on one node | 0.5, 0.6, 0.5, 0.6 | 2 | |
 | ron | sampling-switch and precharge-gate resistance against node voltage (ss_hot only) | 1.4 | 1 | |
-| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.1, 0.2, 0.2, 0.2 | 1 | |
-| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 2.0 | 2 | 4 with logic |
+| ota_loop | pm_dm_deg, pm_cm_deg, with the operating point beside the switched levels; writes the loop gain and phase | 0.1, 0.1, 0.1, 0.1 | 1 | |
+| flow | setup_slack_ns, hold_slack_ns, violations of rtl/stage_code.sv through the stock OpenROAD flow (command bench, no corner) | 1.6 | 2 | 4 with logic |
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 | |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | | |
 
-The benches took 231 bench-minutes in the clean-clone run of 0a446f8, with only a 6-minute stage run of a fresh clone beside it at the start, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 31 bench-minutes more, so CI took 262 bench-minutes in all, and the whole .ci/run took 44 minutes on 8 cores. Against 273 bench-minutes in the run of d12d4be, the stage bench now runs at reltol 1e-3 (26 against 58), the subadc bench with trapezoidal integration (52 against 65), and the sampler bench on 32 samples with trapezoidal integration (28 against 53). The other benches ran a quarter to a third longer a run than in that run with the same content, because this run kept all 8 cores busy for longer. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 262 bench-minutes come to about 131 minutes, past the 120-minute limit of CI, so the line stays open. A second clean-clone run, of dd0e4bf, which changes only documents, a test fixture and this tool, gave the same figures in 285 bench-minutes (251 of benches, 34 of faults) and 49 minutes, so the minutes still move by a tenth or more from run to run.
+The benches took 202 bench-minutes in the clean-clone run of ac3347c, alone on the machine, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 26 bench-minutes more, so CI took 228 bench-minutes in all, and the whole .ci/run took 39 minutes on 8 cores. Against 262 in the run of 0a446f8, the vgs bench runs at reltol 3e-4 with one settling conversion and KLU (12 against 19), the subadc bench pauses on the pc edge (43 against 52), the startup bench uses KLU, and the model's ron deck takes steps of up to 1 ns with a shorter stage run. Run-to-run spread is large: the same startup run took 276 and 335 s with the same iterations. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 228 bench-minutes come to about 114 minutes, under the 120-minute limit of CI but with little room, and the subadc, stress and startup lines stay well over their budgets, so the line stays open.
 
 ## Open items
 

@@ -58,6 +58,8 @@ Unit sub-ADC capacitor 20 fF. The threshold switches hold the plates for one non
 
 Delay stages are minimum inverters charging a MIM capacitor, each followed by a restoring inverter, and every stacked gate carries a small capacitor on its inner node, so no edge kicks a node past a rail. p1, p1b, p1d and p1db carry 40 fF each against the kicks of the bootstraps' coupling capacitors.
 
+Each complementary pair leaves its own driver. preb switches 10 to 80 ps behind pre, and p1b rises 25 to 75 ps after p1 falls but falls ahead of p1's rise, so a node still held at its rail by one phase is never kicked past it by the other.
+
 ### ota
 
 `ota inp inn outp outn ibias vcm p1 p1b p2 p2b vdd vss`

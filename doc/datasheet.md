@@ -56,53 +56,53 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 <!-- results: written by tools/datasheet_table.py, do not edit by hand -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Sampled-and-held SFDR, coherent tone near 9.5 MHz, 20 MS/s | at least 66 dB | 107.5 | 91.13 | 91.06 | 100.5 | 91.06 (ss_hot) | extracted core, other blocks schematic | met |
-| Sampled-and-held SFDR at the typical corner (stretch) | at least 72 dB | 107.5 |  |  |  | 107.5 (tt) | extracted core, other blocks schematic | met (stretch) |
-| Sampling-switch VGS variation over the input range | at most 20 mV | 9.542 | 8.202 | 9.093 | 10.56 | 10.56 (ff_cold) | extracted core, other blocks schematic | met |
-| Sampling-switch VGS variation (stretch) | at most 10 mV | 9.542 | 8.202 | 9.093 | 10.56 | 10.56 (ff_cold) | extracted core, other blocks schematic | missed (stretch) |
-| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device, any instant | at most 50 mV | 53.08 | 49.25 | 48.48 | 58.61 | 58.61 (ff_cold) | extracted core, other blocks schematic | missed |
-| Largest forward bias of any junction, any device, any instant | at most 50 mV | 539.1 | 664.1 | 563.7 | 482.4 | 664.1 (ss_cold) | extracted core, other blocks schematic | missed |
+| Sampled-and-held SFDR, coherent tone near 9.5 MHz, 20 MS/s | at least 66 dB | 105.1 | 90.31 | 89.75 | 103.8 | 89.75 (ss_hot) | extracted core, other blocks schematic | met |
+| Sampled-and-held SFDR at the typical corner (stretch) | at least 72 dB | 105.1 |  |  |  | 105.1 (tt) | extracted core, other blocks schematic | met (stretch) |
+| Sampling-switch VGS variation over the input range | at most 20 mV | 9.56 | 8.184 | 9.146 | 10.49 | 10.49 (ff_cold) | extracted core, other blocks schematic | met |
+| Sampling-switch VGS variation (stretch) | at most 10 mV | 9.56 | 8.184 | 9.146 | 10.49 | 10.49 (ff_cold) | extracted core, other blocks schematic | missed (stretch) |
+| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device, any instant | at most 50 mV | 40.45 | 49.17 | 39.31 | 49.35 | 49.35 (ff_cold) | extracted core, other blocks schematic | met |
+| Largest forward bias of any junction, any device, any instant | at most 50 mV | 541.9 | 665.6 | 562.5 | 481.3 | 665.6 (ss_cold) | extracted core, other blocks schematic | missed |
 | Staircase points whose stage code and ideally quantised residue miss the ideal 10-bit code by more than 1 LSB, typical corner | at most 0 | 0 |  |  |  | 0 (tt) | extracted core, other blocks schematic | met |
 | Staircase points whose stage code and ideally quantised residue miss the ideal 10-bit code by more than 1 LSB | at most 0 | 0 | 0 | 0 | 0 | 0 (tt) | extracted core, other blocks schematic | met |
-| Residue error against 2VIN - D VREF at the end of amplify, full input range, differential | at most 1 mV | 0.25 | 0.27 | 0.27 | 0.271 | 0.271 (ff_cold) | extracted core, other blocks schematic | met |
-| Power at 20 MS/s | at most 1.4 mW | 0.7386 |  |  |  | 0.7386 (tt) | extracted core, other blocks schematic | met |
-| Sub-ADC threshold error at +VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -34.7 / 29.3 | -27.85 / 21.85 | -30.17 / 24.97 | -39.35 / 36.15 | -39.35 (ff_cold) | extracted core, other blocks schematic | met |
-| Sub-ADC threshold error at -VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -26.48 / 30.28 | -20.08 / 23.08 | -22.39 / 24.79 | -31.46 / 35.46 | 35.46 (ff_cold) | extracted core, other blocks schematic | met |
-| Differential-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 71.35 | 76.43 | 74.9 | 67.48 | 67.48 (ff_cold) | extracted core, other blocks schematic | met |
-| Common-mode-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 73.22 | 76.98 | 74.83 | 70.55 | 70.55 (ff_cold) | extracted core, other blocks schematic | met |
-| OTA bias and output common mode settled after power-up from 0 V | at most 2000 ns | 200.7 | 351.5 | 251.5 | 150.3 | 351.5 (ss_cold) | extracted core, other blocks schematic | met |
-| SNDR of the stage with an ideal 9-bit back end, model, tone near Nyquist | at least 56 dB | 56.78 | 56.69 | 56.28 | 56.86 | 56.28 (ss_hot) | model, parameters from block runs on the extracted core | met |
-| Model against transistors on maximum residue error, same corner | at most 0.3 mV | 0.136 | 0.1283 | 0.1261 | 0.1597 | 0.1597 (ff_cold) | model, parameters from block runs on the extracted core | met |
+| Residue error against 2VIN - D VREF at the end of amplify, full input range, differential | at most 1 mV | 0.175 | 0.249 | 0.228 | 0.165 | 0.249 (ss_cold) | extracted core, other blocks schematic | met |
+| Power at 20 MS/s | at most 1.4 mW | 0.7343 |  |  |  | 0.7343 (tt) | extracted core, other blocks schematic | met |
+| Sub-ADC threshold error at +VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -34.7 / 29.3 | -27.25 / 21.45 | -30.17 / 24.97 | -39.35 / 36.15 | -39.35 (ff_cold) | extracted core, other blocks schematic | met |
+| Sub-ADC threshold error at -VREF/4, 3 sigma of fixed-seed mismatch samples | at least -60, at most 60 mV | -26.48 / 30.28 | -20.08 / 23.08 | -22.39 / 24.79 | -31.42 / 35.62 | 35.62 (ff_cold) | extracted core, other blocks schematic | met |
+| Differential-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 70.91 | 76.03 | 74.5 | 67.03 | 67.03 (ff_cold) | extracted core, other blocks schematic | met |
+| Common-mode-loop phase margin at the amplify-phase feedback factor with the stage load | at least 55 deg | 72.97 | 76.7 | 74.59 | 70.28 | 70.28 (ff_cold) | extracted core, other blocks schematic | met |
+| OTA bias and output common mode settled after power-up from 0 V | at most 2000 ns | 200.7 | 401.5 | 251.5 | 150.3 | 401.5 (ss_cold) | extracted core, other blocks schematic | met |
+| SNDR of the stage with an ideal 9-bit back end, model, tone near Nyquist | at least 56 dB | 56.71 | 56.68 | 56.29 | 56.85 | 56.29 (ss_hot) | model, parameters from block runs on the extracted core | met |
+| Model against transistors on maximum residue error, same corner | at most 0.3 mV | 0.02357 | 0.03852 | 0.01826 | 0.02163 | 0.03852 (ss_cold) | model, parameters from block runs on the extracted core | met |
 | Self-checking logic bench against the reference model | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  | 0 | RTL in Icarus | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 33.99 |  |  |  | 33.99 | routed logic | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.2053 |  |  |  | 0.2053 | routed logic | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  |  |  | 0 | routed logic | met |
-| Gap between p1 and p2, both edges, at half supply | at least 0.4 ns | 0.989 | 1.985 | 1.883 | 0.5256 | 0.5256 (ff_cold) | extracted core, other blocks schematic | met |
-| Bottom-plate phase p1e falls before p1 | at least 0.1 ns | 0.6343 | 1.118 | 1.08 | 0.396 | 0.396 (ff_cold) | extracted core, other blocks schematic | met |
-| Next stage's sampling edge p2e falls before p2, so the residue is held before the flip switches open | at least 0.1 ns | 0.6111 | 1.017 | 0.9893 | 0.3838 | 0.3838 (ff_cold) | extracted core, other blocks schematic | met |
-| Precharge pulse ends before p1d connects the boost capacitor | at least 0.1 ns | 0.3237 | 0.6013 | 0.572 | 0.2293 | 0.2293 (ff_cold) | extracted core, other blocks schematic | met |
+| Gap between p1 and p2, both edges, at half supply | at least 0.4 ns | 1.072 | 2.135 | 1.994 | 0.5793 | 0.5793 (ff_cold) | extracted core, other blocks schematic | met |
+| Bottom-plate phase p1e falls before p1 | at least 0.1 ns | 0.5554 | 0.9777 | 0.9542 | 0.3496 | 0.3496 (ff_cold) | extracted core, other blocks schematic | met |
+| Next stage's sampling edge p2e falls before p2, so the residue is held before the flip switches open | at least 0.1 ns | 0.6122 | 1.019 | 0.9917 | 0.3849 | 0.3849 (ff_cold) | extracted core, other blocks schematic | met |
+| Precharge pulse ends before p1d connects the boost capacitor | at least 0.1 ns | 0.3249 | 0.623 | 0.5834 | 0.2283 | 0.2283 (ff_cold) | extracted core, other blocks schematic | met |
 | Comparators decided by the deadline in one conversion, both inputs of each on one node | at least 2 | 2 | 2 | 2 | 2 | 2 (tt) | extracted core, other blocks schematic | met |
 | Conversions in which a select pair after a forced decision has not exactly one select high, or disagrees with dh or dl | at most 0 | 0 | 0 | 0 | 0 | 0 (tt) | extracted core, other blocks schematic | met |
-| Closed-loop error 20 ns after a 0.5 V differential output step, MDAC and next-stage load | at most 0.2 mV | 0.0012 | 0.0007 | 0.0206 | 0.0031 | 0.0206 (ss_hot) | extracted core, other blocks schematic | met |
-| Lowest OTA DC gain at the ends of the output swing | at least 72 dB |  | 76.36 |  |  | 76.36 (ss_cold) | extracted core, other blocks schematic | met |
+| Closed-loop error 20 ns after a 0.5 V differential output step, MDAC and next-stage load | at most 0.2 mV | 0.0091 | 0.0129 | 0.0199 | 0.0057 | 0.0199 (ss_hot) | extracted core, other blocks schematic | met |
+| Lowest OTA DC gain at the ends of the output swing | at least 72 dB |  | 76.43 |  |  | 76.43 (ss_cold) | extracted core, other blocks schematic | met |
 | Sampling-switch resistance at mid-range, so the tracking time constant stays below 40 ps | at most 40 ohm |  |  | 29.05 |  | 29.05 (ss_hot) | extracted core, other blocks schematic | met |
-| Boosted gate against VIN before p1d, every level | at most 5 mV | 14.05 | 38.9 | 16.16 | 14.5 | 38.9 (ss_cold) | extracted core, other blocks schematic | missed |
-| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device, from the first conversion after the ramp | at most 50 mV | 53.08 | 49.25 | 48.48 | 58.61 | 58.61 (ff_cold) | extracted core, other blocks schematic | missed |
-| Largest forward bias of any junction, any device, from the first conversion after the ramp | at most 50 mV | 227.4 | 175.9 | 183.8 | 276.6 | 276.6 (ff_cold) | extracted core, other blocks schematic | missed |
+| Boosted gate against VIN before p1d, every level | at most 5 mV | 14.04 | 38.93 | 16.05 | 14.54 | 38.93 (ss_cold) | extracted core, other blocks schematic | missed |
+| Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device, from the first conversion after the ramp | at most 50 mV | 40.45 | 49.17 | 39.31 | 49.35 | 49.35 (ff_cold) | extracted core, other blocks schematic | met |
+| Largest forward bias of any junction, any device, from the first conversion after the ramp | at most 50 mV | 223.4 | 175.7 | 181.7 | 271 | 271 (ff_cold) | extracted core, other blocks schematic | missed |
 | Largest \|VGS\|, \|VGD\|, \|VDS\| (and \|VGB\| outside inversion) above the supply, any device of the drawn sampler, any instant, boosted nodes included | at most 50 mV | 40.17 | 51.66 | 48.79 | 41.09 | 51.66 (ss_cold) | extracted sampler alone | missed |
 | DRC of the drawn sampler | 0 errors | no violation | | | | | layout | met |
 | LVS of the drawn sampler | match | 100 devices and 29 ports match | | | | | layout | met |
 
-Every figure is from the clean-clone CI run of 0a446f8 (.ci/run, signoff run of both configurations).
+Every figure is from the clean-clone CI run of ac3347c (.ci/run, signoff run of both configurations).
 <!-- end of results -->
 
 Rows that miss stand open in signoff/pending with their reasons. In short:
 - The precharge error is 14 to 39 mV against 5 mV, because the NMOS pair of the precharge gate does not bring the wired gate to VIN between 0.35 and 0.55 V within pre. It is the largest part of the VGS variation, which still meets its 20 mV row.
-- Oxide stress of the whole stage is 53.1 mV at tt and 58.6 mV at ff_cold against 50 mV, in conversions after the supply ramp as on it. The bootstraps' slow gm pull-ups are kicked above vdd when p1b rises before p1 falls. The drawn sampler alone reads 51.7 mV at ss_cold, where the sampling switches see vdd + 50 mV from gate to bulk while their gate rises from an over-range input above 0.83 V.
-- Junctions are forward-biased by up to 664 mV during the supply ramp, because the charger PMOS's n-well on node p lags vdd and the OTA latches while the supply ramps. In every conversion after the ramp the same well is 176 to 277 mV forward after each end of p1, and at ss_cold the summing nodes step to -140 mV at the start of p2.
+- The drawn sampler alone reads 51.7 mV of oxide stress at ss_cold, where the sampling switches see vdd + 50 mV from gate to bulk while their gate rises from an over-range input above 0.83 V. The whole stage meets its oxide rows, at 49.4 mV or less.
+- Junctions are forward-biased by up to 666 mV during the supply ramp, because the charger PMOS's n-well on node p lags vdd and the OTA latches while the supply ramps. In every conversion after the ramp the same well is 176 to 271 mV forward after each end of p1, and at ff_cold the next-stage load's track switch is 56 mV forward as p2 ends.
 
-The stress bench prints its figures on the ramp (before 650 ns) and in operation apart. The project's rows on operation are 53.1 (tt), 49.3 (ss_cold), 48.5 (ss_hot) and 58.6 mV (ff_cold) for the oxide and 227.4, 175.9, 183.8 and 276.6 mV for the junctions. On the ramp alone they are 50.6, 48.9, 45.5 and 53.5 mV, and 539.1, 664.1, 563.7 and 482.4 mV.
+The stress bench prints its figures on the ramp (before 650 ns) and in operation apart. The project's rows on operation are 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.4 mV (ff_cold) for the oxide and 223.4, 175.7, 181.7 and 271.0 mV for the junctions. On the ramp alone they are 38.5, 48.7, 38.9 and 47.6 mV, and 541.9, 665.7, 562.5 and 481.3 mV.
 
 ## Model
 
@@ -114,21 +114,21 @@ The SNDR is that of a 9.497 MHz tone at -0.5 dBFS over 4096 samples with an idea
 - comparator offsets of +60 mV and -60 mV;
 - the switch's tracking error from its resistance against VIN.
 
-Each term on its own, added to the nominal stage (model bench, CI run of 0a446f8):
+Each term on its own, added to the nominal stage (model bench, CI run of ac3347c):
 
 | SNDR, dB | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | ideal 10-bit quantiser | 61.49 | 61.49 | 61.49 | 61.49 |
-| nominal stage | 61.42 | 61.41 | 61.36 | 61.42 |
-| with kT/C noise | 60.62 | 60.79 | 60.52 | 60.70 |
-| with amplify-phase noise (estimate) | 57.65 | 57.50 | 57.35 | 57.83 |
-| with capacitor mismatch | 59.77 | 59.72 | 59.58 | 59.80 |
-| with comparator offsets | 61.43 | 61.42 | 61.39 | 61.44 |
-| with the switch | 61.43 | 61.38 | 61.35 | 61.42 |
-| all terms (sndr row) | 56.78 | 56.69 | 56.28 | 56.86 |
-| all but noise | 60.23 | 60.13 | 60.07 | 60.13 |
+| nominal stage | 61.40 | 61.38 | 61.34 | 61.40 |
+| with kT/C noise | 60.64 | 60.77 | 60.53 | 60.69 |
+| with amplify-phase noise (estimate) | 57.65 | 57.50 | 57.36 | 57.79 |
+| with capacitor mismatch | 59.68 | 59.67 | 59.56 | 59.73 |
+| with comparator offsets | 61.41 | 61.40 | 61.38 | 61.43 |
+| with the switch | 61.42 | 61.38 | 61.36 | 61.42 |
+| all terms (sndr row) | 56.71 | 56.68 | 56.29 | 56.85 |
+| all but noise | 60.14 | 60.08 | 60.03 | 60.11 |
 
-The amplify-phase noise is 322 to 358 uV referred to the input, and kT/C 112 to 134 uV. The mismatch point moves Cs/Cf by 0.23 percent (model bench, CI run of 0a446f8).
+The amplify-phase noise is 322 to 357 uV referred to the input, and kT/C 112 to 134 uV. The mismatch point moves Cs/Cf by 0.23 percent (model bench, CI run of ac3347c).
 
 ## Plots
 

@@ -149,3 +149,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
   - startup bench, KLU: the same 13477 time points and the same figures (settle_ns 351.5 ns, cm_error_mv 0.494 at ss_cold), with factoring and solving 15.4 s against 22.0 s of about 300 s. Kept. An itl4 of 30 left the 5543 rejected points as they were, so every rejection is a truncation-error rejection, and maxord=3 changed nothing either. A truncation tolerance of twice the default (trtol=14) took 54136 iterations against 74822 at ss_cold, but settle_ns moved by a clock period there, from 351.5 to 301.5 ns (cm_error_mv 0.532 against 0.494), while ss_hot kept 251.5 ns. Dropped, as trapezoidal integration was.
   - model bench, steps of up to 1 ns in both runs of the ron deck: 8963 iterations against 11135, the settled VGS 0.12 mV higher and the switch resistance 0.01 ohm lower. The stage run now stops 10 ns after its last period in place of 50, since the last residue is read as p2e and p2 fall, and gives the same conversions. sndr_db reads 56.697 against 56.695 dB and agreement_mv 0.1283 in both at ss_cold, and the run took 5.1 against 5.0 minutes, within the machine's spread. Kept. Steps of up to 2 ns in the stage run took 2 percent fewer iterations and moved residues by up to 95 uV, so it keeps 1 ns.
   - Together these take about 7 bench-minutes off vgs and a few off the model, startup and subadc lines, against the 62 that CI is over. The subadc line cannot reach its budget this way, and the rest of the gap needs fewer bench runs or fewer MOS instances in the extracted sampler (126 where its schematic has 68). For scale, the nominal subadc run at ss_cold took 27 s on the schematic sampler against 34 s on the extracted one, side by side.
+  - In the clean-clone run of ac3347c, with these cuts, the first-stage short and the p1 driver, the benches took 202 bench-minutes and the faults 26, 228 in all, and .ci/run 39 minutes on 8 cores: subadc 43, stress 32, sampler 27, stage 25, startup 22, model 18, sampler_stress 13 and vgs 12. The line stays open (signoff/pending, ci_time).
