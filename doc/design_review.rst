@@ -105,9 +105,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        current.
      - startup bench, every corner
      - settle_ns 200.7 (tt), 401.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), measured
-       against vcm and the designed 80 uA tail (startup bench, CI run). At the crossed corners
-       ff_hot_low and ff_cold_wcs the common mode settles 5.6 and 5.2 mV above vcm, so the row
-       misses there: listed (crossed_corners).
+       against vcm and the designed 80 uA tail (startup bench, CI run). At the six crossed corners settle_ns is 150.4 to 301.3 ns, with the common mode between 2.4 mV below and 3.6 mV above vcm (make crossed on ac3347c); it had missed at ff_hot_low and ff_cold_wcs (5.6 and 5.2 mV above vcm) before xmb was re-centred.
    * - DR10
      - CI would have taken about 175 minutes on 8 cores.
      - medium
@@ -148,7 +146,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        The residue is read on the next-stage load after that edge.
      - stage bench (p2e_lead row, residue held by the next-stage load)
      - p2e leads p2 by 0.38 ns at ff_cold and 0.61 to 1.02 ns elsewhere (stage bench, CI run), and
-       by 0.41 ns or more at the crossed corners (make crossed on 0a446f8).
+       by 0.41 ns or more at the crossed corners (make crossed on ac3347c).
    * - R3.1
      - The CI table could not hold with the benches as described (about 310 bench-minutes).
      - high

@@ -65,7 +65,7 @@ The project adds rows of its own for the budgets and orderings that these rest o
 | Oxide stress over the supply from the first conversion after the ramp | at most 50 mV, every corner | 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot), 49.4 mV (ff_cold) | extracted | stress bench, CI run |
 | Junction forward bias from the first conversion after the ramp | at most 50 mV, every corner | 223.4 (tt), 175.7 (ss_cold), 181.7 (ss_hot), 271.0 mV (ff_cold), open | extracted | stress bench, CI run |
 
-At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, except start-up at ff_hot_low and ff_cold_wcs, where the output common mode settles 5.6 and 5.2 mV above vcm (doc/crossed_corners.md, `make crossed` on 0a446f8).
+At the six crossed corners of tools/crossed.toml, run outside CI, every row that holds at the locked corners holds too, start-up included, where the output common mode settles within 2.4 mV below and 3.6 mV above vcm (doc/crossed_corners.md, `make crossed` on ac3347c).
 
 ### Stress on the ramp and in operation
 
@@ -78,7 +78,7 @@ The stress bench ramps the supply, references and bias over 600 ns with the cloc
 | ss_hot | none | none | sampler 42, OTA 3, MDAC 2, next-stage load 2 | sampler 22 |
 | ff_cold | none | none | sampler 46, OTA 11, MDAC 4, next-stage load 2 | sampler 22, next-stage load 1 |
 
-No device passes 50 mV on the oxide rows. The worst are the sub-ADC's force PMOS (49.4 mV at ff_cold) and the last PMOS of the p1 driver (49.2 mV at ss_cold). In operation the junctions past 50 mV are the charger's n-well on p after every end of p1 (176 to 271 mV) with the devices beside it on p, and at ff_cold the next-stage load's track switch as p2 ends (56 mV). The summing nodes, which stepped to -140 mV at ss_cold at the start of p2, now stay at +72 mV or more at every corner from 650 ns on (xp at ss_cold), since the OTA's first stage is shorted outside p2. On the ramp p lags vdd and the OTA, MDAC plates and next-stage load are kicked past the rails while the supply rises. doc/design-notes.md gives the attempts at each.
+No device passes 50 mV on the oxide rows. The worst are the sub-ADC's force PMOS (49.35 mV at ff_cold) and the last PMOS of the p1 driver (49.2 mV at ss_cold). In operation the junctions past 50 mV are the charger's n-well on p after every end of p1 (176 to 271 mV) with the devices beside it on p, and at ff_cold the next-stage load's track switch as p2 ends (56 mV). The summing nodes, which stepped to -140 mV at ss_cold at the start of p2, now stay at +72 mV or more at every corner from 650 ns on (xp at ss_cold), since the OTA's first stage is shorted outside p2. On the ramp p lags vdd and the OTA, MDAC plates and next-stage load are kicked past the rails while the supply rises. doc/design-notes.md gives the attempts at each.
 
 ## Ports
 
