@@ -181,7 +181,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - The model reads Cs/Cf as 0.99976 to 0.99980 (model bench, run of d12d4be) and agrees with the
        transistors within 0.039 mV at every corner (model bench, CI run). In the extracted core the summing node couples 1.10 fF to s1p, 1.07 fF to s2p and 2.18 fF to
        fp (two units), within 0.03 fF a unit. A first layout with a riser beside each unit gave 4.8,
-       5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.250 to 0.271 mV on the
+       5.0 and 11.0 fF and moved the residue by 1.9 mV. Residue error 0.165 to 0.249 mV on the
        extracted core, 0 code errors at every corner (stage bench, CI run).
    * - R3.5
      - The start-up row could never fail.
@@ -201,7 +201,7 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - stress bench, every corner, worst three devices and a count by block
      - excess_mv is 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.4 mV (ff_cold), and forward_mv
        481.3 to 665.7 mV (stress bench, CI run, extracted sampler), against 316 to 418 mV in the
-       first cut. No device of 547 passes 50 mV on the oxide row at any corner. At ff_cold 67 pass
+       first cut. No device of 548 passes 50 mV on the oxide row at any corner. At ff_cold 67 pass
        it on the junction row: the sampler 50, the OTA 11, the MDAC 4, the next-stage load 2. The
        oxide row is met and the junction row open.
    * - L2
