@@ -181,7 +181,7 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 | |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | | |
 
-The benches took 202 bench-minutes in the clean-clone run of ac3347c, alone on the machine, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 26 bench-minutes more, so CI took 228 bench-minutes in all, and the whole .ci/run took 39 minutes on 8 cores. Against 262 in the run of 0a446f8, the vgs bench runs at reltol 3e-4 with one settling conversion and KLU (12 against 19), the subadc bench pauses on the pc edge (43 against 52), the startup bench uses KLU, and the model's ron deck takes steps of up to 1 ns with a shorter stage run. Run-to-run spread is large: the same startup run took 276 and 335 s with the same iterations. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 228 bench-minutes come to about 114 minutes, under the 120-minute limit of CI but with little room, and the subadc, stress and startup lines stay well over their budgets, so the line stays open.
+The benches took 202 bench-minutes in the clean-clone run of ac3347c, alone on the machine, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 26 bench-minutes more, so CI took 228 bench-minutes in all, and the whole .ci/run took 39 minutes on 8 cores. Against 262 in the run of 0a446f8, the vgs bench runs at reltol 3e-4 with one settling conversion and KLU (12 against 19), the subadc bench pauses on the pc edge (43 against 52), the startup bench uses KLU, and the model's ron deck takes steps of up to 1 ns with a shorter stage run. Run-to-run spread is large: the same startup run took 276 and 335 s with the same iterations. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders. Spread over the 2 cores of a smaller machine, 228 bench-minutes come to about 114 minutes, under the 120-minute limit of CI but with little room, and the subadc, stress and startup lines stay well over their budgets, so the line stays open. A second clean-clone run, of d5967c8, which changes only documents and pending, gave the same figures in 192 bench-minutes (166 of benches, 26 of faults; subadc 40, stress 26, startup 16) and 34 minutes, so the minutes move by a sixth from run to run on this machine.
 
 ## Open items
 
