@@ -40,12 +40,13 @@ xcy y vss cap_cmim w=2.2u l=2.2u                         $ 7 fF
 * more than its complement, and the tapers are chosen so the two arrive
 * together. The taper is 2 into the last stage, and each inner node carries a
 * capacitor, so the last stage's gate-drain capacitance cannot lift its
-* input past the rails even at ss_cold.
-.subckt clockgen_driver sb x xb vdd vss wn=1u wp=2.5u wnb=1u wpb=2.5u
+* input past the rails even at ss_cold. A larger pull_down_ratio weakens the
+* pull-down of the complement's first stage, which delays the rise of xb alone.
+.subckt clockgen_driver sb x xb vdd vss wn=1u wp=2.5u wnb=1u wpb=2.5u pull_down_ratio=2
 xi1 sb xa vdd vss clockgen_inv wn={max(wn/6,0.15u)} wp={max(wp/6,0.3u)}
 xi2 xa xm vdd vss clockgen_inv wn={max(wn/2,0.15u)} wp={max(wp/2,0.3u)}
 xi3 xm x vdd vss clockgen_inv wn={wn} wp={wp} ng={ceil(wp/8u)}
-xi4 sb xbm vdd vss clockgen_inv wn={max(wnb/2,0.15u)} wp={max(wpb/2,0.3u)}
+xi4 sb xbm vdd vss clockgen_inv wn={max(wnb/pull_down_ratio,0.15u)} wp={max(wpb/2,0.3u)}
 xi5 xbm xb vdd vss clockgen_inv wn={wnb} wp={wpb} ng={ceil(wpb/8u)}
 xca xa vss cap_cmim w=1.6u l=1.6u                        $ 4 fF
 xcm xm vss cap_cmim w=2.2u l=2.2u                        $ 7 fF
@@ -70,22 +71,6 @@ xcbm xbm vss cap_cmim w=2.2u l=2.2u                      $ 7 fF
 xcx x vss cap_cmim w=4.2u l=4.2u                         $ 26 fF against the 10 fF from p1e
 xcxb xb vss cap_cmim w=3u l=3u                           $ 13 fF
 .ends clockgen_predrv
-
-* Track pair driver. At the end of p1 the rise of p1b couples onto gm in each
-* bootstrap through xmpd, and the dummy on p1 takes that charge back only if
-* p1 has fallen by then. The weak pull-down of the first p1b stage delays the
-* rise of p1b alone, to 25 to 75 ps after the fall of p1 from ff_cold to
-* ss_cold, while p1b still falls 60 to 140 ps before p1 rises.
-.subckt clockgen_p1drv sb x xb vdd vss
-xi1 sb xa vdd vss clockgen_inv wn=0.9u wp=2u
-xi2 xa xm vdd vss clockgen_inv wn=2.7u wp=6u
-xi3 xm x vdd vss clockgen_inv wn=5.4u wp=12u ng=2
-xi4 sb xbm vdd vss clockgen_inv wn=0.9u wp=6u           $ sets the lag of the p1b rise
-xi5 xbm xb vdd vss clockgen_inv wn=5.4u wp=12u ng=2
-xca xa vss cap_cmim w=1.6u l=1.6u                        $ 4 fF
-xcm xm vss cap_cmim w=2.2u l=2.2u                        $ 7 fF
-xcbm xbm vss cap_cmim w=2.2u l=2.2u
-.ends clockgen_p1drv
 
 .subckt clockgen clk p1 p1b p1e p1eb pre preb p1d p1db p2 p2b p2e p2eb pc pcb vdd vss
 
@@ -153,7 +138,12 @@ xcl7 pc_sb vss cap_cmim w=1.6u l=1.6u
 * couple back onto them.
 * p2eb has no load in the stage, and pc drives only the sub-ADC's deadline,
 * so their drivers are small enough to be loaded by their wires.
-xdrp1 p1int_b p1 p1b vdd vss clockgen_p1drv
+* At the end of p1 the rise of p1b couples onto gm in each bootstrap through
+* xmpd, and the dummy on p1 takes that charge back only if p1 has fallen by
+* then. The weak first pull-down on the p1b side puts the rise of p1b 25 to
+* 75 ps after the fall of p1 from ff_cold to ss_cold, while p1b still falls 60
+* to 140 ps before p1 rises.
+xdrp1 p1int_b p1 p1b vdd vss clockgen_driver wn=5.4u wp=12u wnb=5.4u wpb=12u pull_down_ratio=6
 xdrp1e p1e_sb p1e p1eb vdd vss clockgen_driver wn=1.4u wp=3u wnb=0.65u wpb=1.2u
 xdrpre pre_sb pre preb vdd vss clockgen_predrv
 xdrp1d p1d_sb p1d p1db vdd vss clockgen_driver wn=4.8u wp=11.2u wnb=8u wpb=17.2u

@@ -78,7 +78,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The sub-ADC's input PMOS passed the supply by 55.4 mV at ss_cold (stress bench, schematic).** The rising pcb lifted the floating comparator tail 39 mV above vdd through the tail device's gate overlap, while the over-range tone held clp 14 mV below vss. A 7 fF capacitor on each tail brings it to 46.4 mV. At ff_cold the force device then saw 51.7 mV, because the falling pcb leaves both outputs below vss while pc lifts forceb. forceb now carries 12 fF (49.5 to 49.8 mV). It is not larger because a larger capacitor delays the deadline, which is already 1.73 ns after pc at ss_cold.
 - **The subadc bench took 1.4 to 2.0 minutes a run.** reltol of 1e-3 in the bench cut a run at ss_cold from 130 s to 61 s, and 12 conversions without the MDAC on a shorter period reached 25 s but moved a sample's low threshold by 18 mV with 2 ns of tracking. With 5 ns of tracking and one warm-up conversion it takes about 38 s at ss_cold under load, against a share of 24 s.
 - **pre overshot both rails by 39 to 66 mV at every corner, in every conversion (stress bench, extracted sampler).** Three causes, found on a short copy of the stress bench (30 ns ramp, 170 ns). In the shared driver preb came through one stage fewer than pre and switched 114 ps (ff_cold) to 278 ps (ss_cold) before it, so the falling preb kicked pre, still held high, over vdd through their 10 fF of coupling. At the end of p1, p1e fell while pre was held low by a 0.75 um NMOS and coupled 10.5 fF onto it (-51 mV at tt, -63 mV at ff_cold). And pre's edges were 310 ps (tt) to 440 ps (ss_cold), outside the 80 to 200 ps of a switch gate. pre and preb now have a driver of their own (clockgen_predrv): a last stage of 2.9/7.6 um into 26 fF on pre, 2.8/6 um into 13 fF on preb, and a small first stage on the preb side that keeps preb 10 to 80 ps behind pre, so the node still at its rail is never kicked past it. pre's edges are 86 to 196 ps, and it passes the rails by 9.7 to 25.9 mV (stress bench, sim). Thirteen sizings were tried on the short bench. A driver that put pre 63 to 87 ps ahead of p1 was dropped, a preb 80 to 172 ps behind pre was kicked 28.7 mV past vdd, and 15 fF on the shared input cut the tt gap before p1d from 0.32 to 0.27 ns. Stage ff_cold: pre_gap_ns 0.236, nonoverlap_ns 0.535. vgs: precharge_err_mv 14.05 (tt) and 38.90 mV (ss_cold), against 27.8 and 52.0 before, since the faster pre edge leaves more of the pulse for the precharge.
-- **gm in each bootstrap was kicked 59 mV above vdd at every end of p1 at ff_cold (stress bench, extracted sampler).** In the shared driver p1b has one stage fewer than p1, and it rose 92 ps (ff_cold) to 235 ps (ss_cold) before p1 fell. Its rise coupled through xmpd onto gm, which only the 0.3 um xmgu held at vdd, and the dummy xmpx on p1 acted too late. xmgu (x147 and x152 of the extracted core) therefore set excess_operation_mv at 53.1 (tt) and 58.6 mV (ff_cold). p1 and p1b now have a driver of their own (clockgen_p1drv), the shared one with a 0.9 um pull-down in place of 2.7 um in the first stage of the p1b side. Only the rise of p1b is delayed, to 25 (ff_cold), 42 (tt), 74 (ss_cold) and 72 ps (ss_hot) after the fall of p1, and p1b still falls 59 to 143 ps before p1 rises. gm now stays within 17 to 20 mV of vdd, and excess_operation_mv is 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.5 mV (ff_cold). The worst devices are now the sub-ADC's force PMOS (tt and ff_cold) and the last PMOS of the p1 driver at ss_cold, where p1b kicks p1 49 mV below vss as p1 starts, as it did before (stress bench, sim). The smaller gate load on p1int_b moves the fall of p1 earlier, so nonoverlap_ns is 0.576 (ff_cold) and 2.138 (ss_cold) against 0.526 and 1.985, and p1e_lead_ns is 0.350 and 0.979 against 0.396 and 1.118. pre_gap_ns (0.229 and 0.598), residue_err_mv (0.273 and 0.272), power_mw at tt (0.739, stage bench, sim), dvgs_mv (9.54 at tt and 10.55 mV at ff_cold) and precharge_err_mv (14.09 and 14.56 mV, vgs bench) did not move. sfdr_db fell from 107.5 to 105.1 dB at tt and from 91.1 to 89.7 dB at ss_hot (sampler bench), far above its 66 dB. One sizing was tried and dropped, on a short copy of the stress deck (30 ns ramp, 300 ns) and then on the full bench:
+- **gm in each bootstrap was kicked 59 mV above vdd at every end of p1 at ff_cold (stress bench, extracted sampler).** In the shared driver p1b has one stage fewer than p1, and it rose 92 ps (ff_cold) to 235 ps (ss_cold) before p1 fell. Its rise coupled through xmpd onto gm, which only the 0.3 um xmgu held at vdd, and the dummy xmpx on p1 acted too late. xmgu (x147 and x152 of the extracted core) therefore set excess_operation_mv at 53.1 (tt) and 58.6 mV (ff_cold). p1 and p1b now have a driver of their own, the shared clockgen_driver with a 0.9 um pull-down in place of 2.7 um in the first stage of the p1b side (pull_down_ratio 6). Only the rise of p1b is delayed, to 25 (ff_cold), 42 (tt), 74 (ss_cold) and 72 ps (ss_hot) after the fall of p1, and p1b still falls 59 to 143 ps before p1 rises. gm now stays within 17 to 20 mV of vdd, and excess_operation_mv is 40.5 (tt), 49.2 (ss_cold), 39.3 (ss_hot) and 49.5 mV (ff_cold). The worst devices are now the sub-ADC's force PMOS (tt and ff_cold) and the last PMOS of the p1 driver at ss_cold, where p1b kicks p1 49 mV below vss as p1 starts, as it did before (stress bench, sim). The smaller gate load on p1int_b moves the fall of p1 earlier, so nonoverlap_ns is 0.576 (ff_cold) and 2.138 (ss_cold) against 0.526 and 1.985, and p1e_lead_ns is 0.350 and 0.979 against 0.396 and 1.118. pre_gap_ns (0.229 and 0.598), residue_err_mv (0.273 and 0.272), power_mw at tt (0.739, stage bench, sim), dvgs_mv (9.54 at tt and 10.55 mV at ff_cold) and precharge_err_mv (14.09 and 14.56 mV, vgs bench) did not move. sfdr_db fell from 107.5 to 105.1 dB at tt and from 91.1 to 89.7 dB at ss_hot (sampler bench), far above its 66 dB. One sizing was tried and dropped, on a short copy of the stress deck (30 ns ramp, 300 ns) and then on the full bench:
   - A 9 um pull-up in the same first stage, so that p1b falls 79 to 196 ps before p1 rises, kept p1 within 32 mV of vss at ss_cold. But the larger load on p1int_b moved the end of p1 about 0.1 ns later, and the sampling switches' gate-to-body fault with the over-range tone then read 56.9 mV at ss_hot and 47.8 mV at ss_cold. That reading depends on whether a time step falls while vg passes VIN + 0.3 V.
 - **With p1b's own driver the start-up common mode settled outside its window at ff_cold (startup bench, CI run of d0d4544).** p1b now rises after p1 falls, so the CMFB's switches on cmfb and on the refresh plates open in the other order and leave a different charge on cmfb. The output common mode settled 5.17 mV above vcm at ff_cold against 2.47 mV with the old driver on the same tree (startup bench, sim), and settle_ns read the run's length. It read 2.47 (tt), 1.02 (ss_cold) and 3.28 mV (ss_hot), all above vcm. xmb1 and xmb2, the pair that centres the common mode against xma, went from 19 um (5 percent under half of xma) to 19.3, 19.6 and 20 um, which moved every corner down by about 1 mV for each 0.3 um. At 20 um, half of xma, the error is -0.73 (tt), -2.07 (ss_cold), -0.52 (ss_hot) and 2.27 mV (ff_cold), settle_ns is 200.7, 401.5, 251.5 and 150.3 ns, and pm_dm_deg and pm_cm_deg at ff_cold are 67.03 and 70.28 degrees (ota_loop). The charge that the CMFB switches leave is not removed at its cause, so the offset still moves with their edges.
 
