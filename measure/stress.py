@@ -64,6 +64,21 @@ def _voltage(waves, node, device):
         raise RecordError(f"{device.name}: node {node} has no voltage in the run") from None
 
 
+def boundary_crossings(overdrive, gate_body, time):
+    """|VGB| and time where the overdrive crosses INVERSION_V, interpolated between the samples around it.
+
+    A boosted gate sweeps the last few tens of millivolts before the boundary in picoseconds, so
+    the samples alone seldom land near the worst point.
+    """
+    below = overdrive[:-1] - INVERSION_V
+    above = overdrive[1:] - INVERSION_V
+    index = np.flatnonzero((below > 0) != (above > 0))
+    fraction = below[index] / (below[index] - above[index])
+    values = np.abs(gate_body[index] + fraction * (gate_body[index + 1] - gate_body[index]))
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return values, times
+
+
 def device_stress(found, waves, vdd):
     """Each device's worst excess over vdd of |VGS|, |VGD|, |VDS| (and |VGB| outside inversion) and worst forward junction bias.
 
@@ -77,17 +92,22 @@ def device_stress(found, waves, vdd):
         drain, gate, source, body = (_voltage(waves, node, device) for node in (device.drain, device.gate, device.source, device.body))
         sign = 1 if device.polarity == "n" else -1
         overdrive = gate - np.minimum(drain, source) if sign > 0 else np.maximum(drain, source) - gate
-        across = {"vgs": np.abs(gate - source), "vgd": np.abs(gate - drain), "vds": np.abs(drain - source),
-                  "vgb": np.where(overdrive > INVERSION_V, 0.0, np.abs(gate - body))}
+        overdrive = np.broadcast_to(overdrive, time.shape)
+        gate_body = np.broadcast_to(gate - body, time.shape)
+        crossed, crossed_at = boundary_crossings(overdrive, gate_body, time)
+        across = {"vgs": (np.abs(gate - source), time), "vgd": (np.abs(gate - drain), time),
+                  "vds": (np.abs(drain - source), time),
+                  "vgb": (np.concatenate([np.where(overdrive > INVERSION_V, 0.0, np.abs(gate_body)), crossed]),
+                          np.concatenate([time, crossed_at]))}
         junctions = {"bs": sign * (body - source), "bd": sign * (body - drain)}
         if device.polarity == "p":
             junctions["well"] = -body + np.zeros_like(time)
         excess, forward = (-np.inf, ""), (-np.inf, "")
-        for label, values in across.items():
-            values = np.broadcast_to(values, time.shape)
+        for label, (values, at) in across.items():
+            values = np.broadcast_to(values, at.shape)
             index = int(np.argmax(values))
             if values[index] - vdd > excess[0]:
-                excess = (float(values[index] - vdd), f"{device.name} {label} at {time[index] * 1e9:.2f} ns")
+                excess = (float(values[index] - vdd), f"{device.name} {label} at {at[index] * 1e9:.3f} ns")
         for label, values in junctions.items():
             values = np.broadcast_to(values, time.shape)
             index = int(np.argmax(values))

@@ -1,4 +1,7 @@
-"""Prints excess_mv and forward_mv of a stress run, over the whole run and, with --operation-from, on the ramp and in operation apart."""
+"""Prints excess_mv and forward_mv of a stress run, over the whole run and, with --operation-from, on the ramp and in operation apart.
+
+Each --window NAME:FROM:TO (ns) adds excess_NAME_mv and forward_NAME_mv over that part of the run.
+"""
 
 import argparse
 import os
@@ -29,6 +32,17 @@ def window(waves, start=None, stop=None):
     return {name: values[keep] for name, values in waves.items()}
 
 
+def parse_window(text):
+    """NAME:FROM:TO in ns as (name, start, stop) in seconds."""
+    fields = text.split(":")
+    if len(fields) != 3 or not fields[0].isidentifier():
+        raise RecordError(f"window '{text}' is not NAME:FROM:TO")
+    start, stop = float(fields[1]) * 1e-9, float(fields[2]) * 1e-9
+    if stop <= start:
+        raise RecordError(f"window '{text}' ends before it starts")
+    return fields[0], start, stop
+
+
 def report(rows, label, by_block):
     """The worst devices of each kind and the count past COUNT_ABOVE_V, as log lines."""
     lines = []
@@ -53,6 +67,8 @@ def main(argv=None):
     parser.add_argument("--under", help="judge only the devices inside this instance (x1, or x1.x2 for one inside it)")
     parser.add_argument("--operation-from", type=float, metavar="NS",
                         help="time in ns at which the ramp ends and operation begins")
+    parser.add_argument("--window", action="append", default=[], metavar="NAME:FROM:TO",
+                        help="a named part of the run, from and to in ns, judged on its own")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -69,6 +85,9 @@ def main(argv=None):
             boundary = arguments.operation_from * 1e-9
             parts.append(("_ramp", device_stress(found, window(waves, stop=boundary), vdd)))
             parts.append(("_operation", device_stress(found, window(waves, start=boundary), vdd)))
+        for text in arguments.window:
+            name, start, stop = parse_window(text)
+            parts.append((f"_{name}", device_stress(found, window(waves, start, stop), vdd)))
     except (KeyError, ValueError, RecordError) as error:
         print(f"stress_post: {error}", file=sys.stderr)
         return 1

@@ -245,6 +245,35 @@ def test_device_stress_ranks_each_device_on_its_own():
     assert nmos[1] == pytest.approx(0.18, abs=1e-9)
 
 
+def switch_waves(gate):
+    """A switch with both channel ends at 1.0 V and its body at ground, the gate on the samples given."""
+    time = np.array([0.0, 1e-9, 2e-9])
+    return {"time": time, "v(vg)": np.array(gate), "v(vin)": np.full(3, 1.0), "v(plate)": np.full(3, 1.0)}
+
+
+def test_stress_takes_gate_to_body_at_the_inversion_boundary_between_samples():
+    # The gate rises from 1.0 to 2.2 V between two samples, so it meets the boundary (1.3 V,
+    # 1.3 V to body) a quarter of the way, where no sample lies.
+    found = devices(CASES / "listing_switch.txt")
+    excess, where, _, _ = stress(found, switch_waves([1.0, 2.2, 2.2]), 1.2)
+    assert excess == pytest.approx(0.1, abs=1e-9)
+    assert "vgb at 0.250 ns" in where
+
+
+def test_stress_takes_the_boundary_on_a_falling_gate_too():
+    found = devices(CASES / "listing_switch.txt")
+    excess, where, _, _ = stress(found, switch_waves([2.2, 2.2, 1.0]), 1.2)
+    assert excess == pytest.approx(0.1, abs=1e-9)
+    assert "vgb at 1.750 ns" in where
+
+
+def test_stress_counts_the_whole_gate_to_body_short_of_the_boundary():
+    found = devices(CASES / "listing_switch.txt")
+    excess, where, _, _ = stress(found, switch_waves([1.0, 1.2, 1.0]), 1.2)
+    assert excess == pytest.approx(0.0, abs=1e-9)
+    assert "vgb" in where
+
+
 def test_block_is_the_first_two_instance_levels():
     found = devices(CASES / "listing_pair.txt")
     assert [block(device) for device in found] == ["x1.xp", "x1.xn"]
@@ -306,3 +335,17 @@ def test_stress_post_counts_a_fault_on_both_sides_of_a_later_boundary(stress_fol
 def test_stress_post_fails_on_an_operation_window_past_the_run(stress_folder, capsys):
     assert stress_post.main(["--operation-from", "5"]) == 1
     assert "no sample from" in capsys.readouterr().err
+
+
+def test_stress_post_judges_a_named_window_on_its_own(stress_folder, capsys):
+    assert stress_post.main(["--window", "early:0:0.45", "--window", "late:0.55:2"]) == 0
+    printed = capsys.readouterr().out
+    assert "excess_early_mv = 0.00" in printed
+    assert "excess_late_mv = 100.00" in printed
+    assert "oxide (late) over 50 mV by block: x1.xn 1, x1.xp 1" in printed
+
+
+@pytest.mark.parametrize("text", ["late:0.55", "late:x:2", "late:0.9:0.55", "9late:0.55:2"])
+def test_stress_post_fails_on_a_garbled_window(stress_folder, capsys, text):
+    assert stress_post.main(["--window", text]) == 1
+    assert "stress_post:" in capsys.readouterr().err
