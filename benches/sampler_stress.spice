@@ -1,4 +1,4 @@
-amendedsamplestage oxide stress of the drawn sampler, fast phases and an over-range tone
+amendedsamplestage oxide stress of the drawn sampler, fast phases and a tone past full scale
 .include ../cells/sampler.spice
 .include ../cells/bootstrap.spice
 .include ../cells/subadc.spice

@@ -1,4 +1,4 @@
-amendedsamplestage oxide and junction stress, power-up then an over-range tone
+amendedsamplestage oxide and junction stress, power-up, full-scale levels, then a tone past full scale
 .include ../cells/stage.spice
 .include next_stage.spice
 
@@ -12,10 +12,17 @@ rrefp refp_src vrefp 20
 rrefn refn_src vrefn 20
 rcm cm_src vcm 20
 
-* INPUT: COMMON MODE RAMP, THEN 0.55 V DIFFERENTIAL PEAK NEAR NYQUIST
+* INPUT: COMMON MODE RAMP, FULL-SCALE LEVELS, THEN THE TONE
+* Each level is set 10 ns into p2 and is tracked through the next p1, so the boosted gates rise
+* from an input at 0.85 V on either half twice. A level moves in 2 ns, 16 times the slew of a
+* full-scale tone at Nyquist.
 vincm incm 0 pwl(0 0 600n 0.6)
-vtonep srcp incm sin(0 0.275 9.53125meg 650n)
-vtonen srcn incm sin(0 -0.275 9.53125meg 650n)
+vlevelp levelp incm pwl(0 0 635n 0 637n 0.25 685n 0.25 687n -0.25 735n -0.25 737n 0.25
++ 785n 0.25 787n -0.25 835n -0.25 837n 0)
+vleveln leveln incm pwl(0 0 635n 0 637n -0.25 685n -0.25 687n 0.25 735n 0.25 737n -0.25
++ 785n -0.25 787n 0.25 835n 0.25 837n 0)
+vtonep srcp levelp sin(0 0.275 9.53125meg 850n)
+vtonen srcn leveln sin(0 -0.275 9.53125meg 850n)
 rinp srcp vinp 25
 rinn srcn vinn 25
 
@@ -27,8 +34,8 @@ rclk clk_src clk 50
 xdut vinp vinn vrefp vrefn vcm ibias clk voutp voutn dh dl p2 p2e vdd 0 stage
 xload voutp voutn p2 p2e vrefn tpp snp tpn snn vdd 0 next_stage
 
-* Ten conversions of the tone after the ramp
-.tran 0.2n 1150n uic
+* Four full-scale levels and eight conversions of the tone after the ramp
+.tran 0.2n 1250n uic
 
 .control
 run
