@@ -19,17 +19,18 @@ xsamp vinp vinn vrefn p1 p1b p1e p1eb pre preb p1d p1db
 + s1p s2p fp xp uap ubp chp clp s1n s2n fn xn uan ubn chn cln vdd 0 sampler
 
 * SAMPLING SWITCH REPLICA
-* The five switches of one half in parallel, as drawn in the sampler, with the
-* gate held at the settled boosted VGS found in the transient.
+* The five switches of one half in parallel, as drawn in the sampler, on the
+* sampler's own well bias, with the gate held at the settled boosted VGS found in
+* the transient.
 * The node ramps from 0.35 V to 0.85 V over 100 ns in the second run.
 vnode node 0 pwl(0 0.35 100n 0.85)
 vprobe_s node_s node 1m
 vboost gate node 1.0
-xrs1 node_s gate node 0 sg13_lv_nmos w=9.2u l=0.13u ng=4
-xrs2 node_s gate node 0 sg13_lv_nmos w=9.2u l=0.13u ng=4
-xrsf node_s gate node 0 sg13_lv_nmos w=18.4u l=0.13u ng=8
-xrsa node_s gate node 0 sg13_lv_nmos w=4.4u l=0.13u ng=2
-xrsb node_s gate node 0 sg13_lv_nmos w=7.36u l=0.13u ng=4
+xrs1 node_s gate node xsamp.wellp sg13_lv_nmos w=9.2u l=0.13u ng=4
+xrs2 node_s gate node xsamp.wellp sg13_lv_nmos w=9.2u l=0.13u ng=4
+xrsf node_s gate node xsamp.wellp sg13_lv_nmos w=18.4u l=0.13u ng=8
+xrsa node_s gate node xsamp.wellp sg13_lv_nmos w=4.4u l=0.13u ng=2
+xrsb node_s gate node xsamp.wellp sg13_lv_nmos w=7.36u l=0.13u ng=4
 
 * PRECHARGE GATE REPLICA
 * As in the bootstrap during pre: the NMOS pair with gates at vdd and the PMOS

@@ -7,7 +7,7 @@ xcb p q cap_cmim w=34.6u l=34.6u                        $ 1.8 pF, about twelve t
 xcq q vss cap_cmim w=23.1u l=23.1u                      $ 800 fF, takes the charge of z and c at p1d
 
 * TOP PLATE CHARGE
-xmch vdd vg p p sg13_lv_pmos w=2u l=0.13u ng=1          $ on only while vg is low, refills 0.2 pC in a few ns
+xmch vdd vg p p sg13_lv_pmos w=2.2u l=0.13u ng=1        $ on only while vg is low, refills 0.2 pC before p dips far
 
 * BOTTOM PLATE
 * q stays at vss through pre. xmic opens the input path only once c is high,

@@ -47,7 +47,11 @@ TRACK_GAP = 1.0         # between two nets on one track
 TOPVIA = 0.42
 TOP_WIDTH = 1.64        # TopMetal1 minimum width
 MACRO_GAP = 1.2
+SUPPLY = "vdd"          # the NWell rings of isolated p-wells
 WELL_GAP = 2.0          # NWell to anything of another net
+ISO_HOLE = 0.45         # isolated p-well active to the NWell ring (nmosi.c, 0.39)
+ISO_BURIED = 1.30       # nBuLay beyond the isolated active (nmosi.b, 1.24)
+ISO_RIM = 0.30          # NWell ring beyond the nBuLay
 
 # PLACEMENT
 CENTRE_GAP = 3.0        # half of the gap between the mirrored halves
@@ -242,10 +246,11 @@ def via_stack(cell, x, y, bottom, top):
 
 # MOS MACRO
 
-def mos_macro(device, store, tap=True):
+def mos_macro(device, store, tap=True, ring=None):
     """The PCell with its gate bar and contact, source and drain straps, and a tap for its body.
 
-    An NMOS may go without its tap where a neighbour's substrate tie is near enough.
+    An NMOS may go without its tap where a neighbour's substrate tie is near enough. An NMOS given
+    a ring net sits in its own p-well over nBuLay, inside an NWell ring tapped to that net.
 
     Sources (even strips) are strapped in Metal1 above the channel, drains (odd strips) below the
     gate bar, and the gate bar is contacted left of the channel. The pins carry Metal2 pads for the
@@ -304,9 +309,31 @@ def mos_macro(device, store, tap=True):
     if device.kind == "pmos":
         box(cell, NWELL, -0.31, -0.31, tap_x + 1.02, max(height, 0.78) + 0.31)
         left, right_edge = -0.61 - WELL_GAP / 2, tap_x + 1.02 + WELL_GAP / 2
+    elif ring:
+        left, right_edge = isolation(cell, store, pins, ring, tap_x + 0.78, max(height, 0.78))
     else:
         left, right_edge = -0.61 - MACRO_GAP / 2, tap_x + 0.78 + MACRO_GAP / 2
     return Macro(cell, left, right_edge, pins)
+
+
+def isolation(cell, store, pins, net, active_right, active_top):
+    """nBuLay under the device and its body tap, and an NWell ring round both with a tap to net
+    on its right side. Returns the macro's left and right extents."""
+    hole = (-ISO_HOLE, -ISO_HOLE, active_right + ISO_HOLE, active_top + ISO_HOLE)
+    tap_x = hole[2] + 0.24
+    buried = (-ISO_BURIED, -ISO_BURIED, tap_x + 0.78 + ISO_RIM, active_top + ISO_BURIED)
+    outer = tuple(edge + ISO_RIM * sign for edge, sign in zip(buried, (-1, -1, 1, 1)))
+    box(cell, NBULAY, *buried)
+    box(cell, NWELL, outer[0], outer[1], hole[0], outer[3])
+    box(cell, NWELL, hole[2], outer[1], outer[2], outer[3])
+    box(cell, NWELL, hole[0], outer[1], hole[2], hole[1])
+    box(cell, NWELL, hole[0], hole[3], hole[2], outer[3])
+    cell.add(gdstk.Reference(store.get("ntap1", TAP_PARAMS), (tap_x, 0.0)))
+    centre = (tap_x + 0.39, 0.39)
+    via_stack(cell, *centre, 1, 2)
+    centred(cell, METAL2, *centre, VIA_PAD)
+    pins.append(Pin(net, *centre, "metal3"))
+    return outer[0] - WELL_GAP / 2, outer[2] + WELL_GAP / 2
 
 
 # CAPACITOR MACROS
@@ -474,14 +501,19 @@ class Half:
                     x + 1.2, bottom + (level + 1) * pitch_y - 1.87 + 0.01)
         self.pins.append(Pin(self.ground, left + (x0 + x1) / 2, bottom - 2.2, "metal5"))
 
+    def ring(self, device):
+        """The supply for the NWell ring of an NMOS whose body is not the substrate, else None."""
+        return SUPPLY if device.kind == "nmos" and device.nets["b"] != self.ground else None
+
     def place_mos(self, device, cursor, top):
         """Places one MOS at the cursor. An NMOS takes a substrate tie only where the last one is
         more than TIE_REACH to its left, well within the kit's 20 um latch-up distance."""
-        tap = device.kind == "pmos" or cursor - self.last_tie > TIE_REACH
-        macro = mos_macro(device, self.store, tap)
+        ring = self.ring(device)
+        tap = device.kind == "pmos" or ring is not None or cursor - self.last_tie > TIE_REACH
+        macro = mos_macro(device, self.store, tap, ring)
         origin = cursor - macro.left
         self.place(macro, origin, 0.0)
-        if tap and device.kind == "nmos":
+        if tap and device.kind == "nmos" and ring is None:
             self.last_tie = origin + macro.right
         return origin + macro.right, max(top, device.size["w"] / device.size["ng"] * 1e6 + 0.6)
 
@@ -556,7 +588,8 @@ class Half:
         width = {}
         for device in self.devices:
             if device.kind != "cap":
-                macro = mos_macro(device, self.store, tap=device.kind == "pmos")
+                ring = self.ring(device)
+                macro = mos_macro(device, self.store, device.kind == "pmos" or ring is not None, ring)
                 width[device.name] = macro.right - macro.left
         mos = row_order([device for device in self.devices if device.kind != "cap"], caps, self.cap_pins, width)
         # A switch whose drain is a high-impedance plate net sits under that net's riser, so the
@@ -739,7 +772,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "sampler.gds"))
     parser.add_argument("--schematic", nargs="+", default=[str(ROOT / "cells" / "sampler.spice"),
                                                            str(ROOT / "cells" / "bootstrap.spice")])
-    parser.add_argument("--probe", nargs="*", default=["vgp", "vgn"])
+    parser.add_argument("--probe", nargs="*", default=["vgp", "vgn", "wellp", "welln"])
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
