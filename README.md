@@ -2,7 +2,7 @@
 
 amendedsamplestage is the first stage of a 10-bit, 20 MS/s pipelined ADC for a radio receive baseband, in IHP SG13G2 with 1.2 V sg13_lv devices. It has no front sample-and-hold. A constant-resistance bootstrapped switch samples the 1.0 Vpp differential input onto the MDAC and sub-ADC capacitors at once. The stage resolves 1.5 bits (D = -1, 0, +1 at -VREF/4 and +VREF/4, VREF = 0.5 V) and passes the residue 2 VIN - D VREF to the next stage.
 
-The bootstrap is the Abo-Gray switch with the precharge gate of Eo et al., "A 1.8 V 40-MS/sec 10-bit 0.18-um CMOS Pipelined ADC using a Bootstrapped Switch with Constant Resistance", Section II.C and Fig. 4. A transmission gate, fired by the short pulse pre, sets the sampling gate to VIN before p1d connects the boost capacitor, so the charge shared with the gate parasitic no longer depends on VIN. A PMOS gated by the boosted gate refills the boost capacitor while the switch is off, and the gate is pulled down through a vdd-gated NMOS into the capacitor's bottom plate, so in normal operation no device of the bootstrap carries more than the supply. One boosted gate per half drives every sampling switch of that half, MDAC and sub-ADC alike, so their tracking time constants match.
+The bootstrap is the Abo-Gray switch with the precharge gate of Eo et al., "A 1.8 V 40-MS/sec 10-bit 0.18-um CMOS Pipelined ADC using a Bootstrapped Switch with Constant Resistance", Section II.C and Fig. 4. A transmission gate, fired by the short pulse pre, sets the sampling gate to VIN before p1d connects the boost capacitor, so the charge shared with the gate parasitic no longer depends on VIN. A PMOS gated by the boosted gate refills the boost capacitor while the switch is off, and the gate is pulled down through a vdd-gated NMOS into the capacitor's bottom plate, so in normal operation no device of the bootstrap carries more than the supply. One boosted gate per half drives every sampling switch of that half, MDAC and sub-ADC alike, so their tracking time constants match. The sampling switches sit in isolated p-wells held about 43 mV above vss by a divider on vrefn. With their body at vss, a gate boosted from an input at 0.85 V would pass the supply plus 50 mV to the body before the channel inverts.
 
 ```
             clk
@@ -122,7 +122,7 @@ The project needs:
 
 ## Layout
 
-layout/sampler.py draws the sampler from cells/sampler.spice and cells/bootstrap.spice, so the drawn core and the schematic cannot drift apart. Each transistor is the kit's PCell, made one at a time by layout/pcells.py through $PYTHON_EXE, with a gate bar and source and drain straps. PMOS devices carry their own well tap, and NMOS devices share a substrate tie every 8 um. The halves are mirror images. Transistors sit in one row: each bootstrap as one group, ordered by a seeded search for the shortest inner nets, then the sampling switches and the bottom-plate switches under their plate nets. Nets run on Metal4 tracks in a channel above the row. Tracks are packed by span, so short inner nets share a track, the boosted gate and the boost capacitor's top plate run beside a ground shield, and every phase has an empty track on either side. The capacitors sit above the channel: the boost capacitors, then the MDAC units (Cs, Cf, Cf, Cs, common centroid) in a ring of dummy units tied to ground, then the sub-ADC units. The summing node leaves the MDAC row through one TopMetal1 strap above it, so every Cs and Cf unit sees the same wiring, and ground lines shield the summing and comparator nodes in the channel.
+layout/sampler.py draws the sampler from cells/sampler.spice and cells/bootstrap.spice, so the drawn core and the schematic cannot drift apart. Each transistor is the kit's PCell, made one at a time by layout/pcells.py through $PYTHON_EXE, with a gate bar and source and drain straps. PMOS devices carry their own well tap, and NMOS devices share a substrate tie every 8 um. Each sampling switch sits with its p-tap in its own p-well over nBuLay, inside an NWell ring tapped to vdd. Magic extracts that well as a net of its own, so LVS checks the switches' body, but it extracts no capacitance between the well and the nBuLay. The halves are mirror images. Transistors sit in one row: each bootstrap as one group, ordered by a seeded search for the shortest inner nets, then the sampling switches and the bottom-plate switches under their plate nets. Nets run on Metal4 tracks in a channel above the row. Tracks are packed by span, so short inner nets share a track, the boosted gate and the boost capacitor's top plate run beside a ground shield, and every phase has an empty track on either side. The capacitors sit above the channel: the boost capacitors, then the MDAC units (Cs, Cf, Cf, Cs, common centroid) in a ring of dummy units tied to ground, then the sub-ADC units. The summing node leaves the MDAC row through one TopMetal1 strap above it, so every Cs and Cf unit sees the same wiring, and ground lines shield the summing and comparator nodes in the channel.
 
 ![The drawn sampler](doc/sampler_layout.png)
 

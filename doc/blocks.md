@@ -4,7 +4,7 @@ Each leaf is one hand-written SPICE subcircuit in cells/. The top level cells/st
 
 ## Conventions
 
-- Supplies are vdd and vss. Every MOS bulk goes to vss (NMOS) or vdd (PMOS) unless its comment says otherwise (the bootstrap's floating n-wells).
+- Supplies are vdd and vss. Every MOS bulk goes to vss (NMOS) or vdd (PMOS) unless its comment says otherwise (the bootstrap's floating n-wells, and the sampling switches' isolated p-wells).
 - Devices are sg13_lv_nmos and sg13_lv_pmos. Junction areas come from the kit's subcircuit defaults (as = 0), which compute them from w, l and ng.
 - Capacitors are cap_cmim, with the top plate (PLUS) on the high-impedance side: summing nodes and comparator inputs.
 - Wire loads are the kit's cparasitic on nodes whose wiring spans a block, except in the sampler and its bootstraps, which are drawn and simulated extracted.
@@ -50,7 +50,7 @@ clockgen makes every phase from clk (20 MHz, high for the first half of the peri
 | chp, clp | p-side comparator inputs of the high and low comparators |
 | n-half ports | the same for vinn; uan holds 1 unit on chn and 2 on cln, ubn holds 3 on chn and 2 on cln |
 
-Unit sub-ADC capacitor 20 fF. The threshold switches hold the plates for one non-overlap delay after p2 falls and release them before p1d, so p1e never resets the top plates while the bottom plates float. In p1 every plate follows its half's input through its own switch on the boosted gate, and xp, xn, chp, chn, clp, cln are held at vrefn by NMOS p1e switches. The thresholds follow from the unit counts: the high comparator sees (vrefp + vrefn)/2 on its p side and (vrefp + 3 vrefn)/4 on its n side, a difference of +VREF/4.
+Unit sub-ADC capacitor 20 fF. The threshold switches hold the plates for one non-overlap delay after p2 falls and release them before p1d, so p1e never resets the top plates while the bottom plates float. In p1 every plate follows its half's input through its own switch on the boosted gate, and xp, xn, chp, chn, clp, cln are held at vrefn by NMOS p1e switches. The switches of each half sit in isolated p-wells (wellp, welln) at about 43 mV, which an NMOS divider from vrefn sets and a PMOS capacitor to vdd holds. The thresholds follow from the unit counts: the high comparator sees (vrefp + vrefn)/2 on its p side and (vrefp + 3 vrefn)/4 on its n side, a difference of +VREF/4.
 
 ### clockgen
 

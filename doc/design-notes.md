@@ -48,7 +48,14 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The bootstrap passed the supply by 300 to 570 mV (sampler_stress bench, schematic).** xmgd carried vg - gm across drain and source: about VIN plus a threshold while boosted, and up to vin + vdd at the end of p1, when xmpd pulled gm to vss while vg was still high. The doubler's gates sat just above vdd while both channel ends were at vdd, which the rule counts as depletion. The doubler and its NMOS charger are gone, and a PMOS from vdd to p, gated by vg with its well on p, refills the boost capacitor while vg is low. xmpd now discharges gm into q instead of vss, and a slow PMOS on p1db holds gm at vdd during the track, so xmgd never carries more than the boost. cm and tn had the same static fault on xmcg and xmtg (127 and 61.5 mV at ss_cold), so they are held at vdd in the same way, each with 7 fF against the clock kicks and a dummy on cm.
 - **vg then had to come down with p at the end of p1.** q falls through xmq (6 um) against 800 fF on q while vg follows p through xmt (3 um), which keeps vg - q within vdd. Larger ratios gave 52 to 133 mV. With 500 fF and a 4 um xmq, the boost settled faster but the q dip at p1d left 49.8 mV at ff_cold, so the larger capacitor was kept. The path from vin through xmic and xmin into q is cut within about 1 ns as vg falls.
 - **A clock-gated NMOS lifting c after pre (766 to 794 mV) and an NMOS follower on gm (299.5 mV) were tried and dropped.** The first saw p1d fall under a boosted source, and the second's drain at vdd met the gate-to-bulk check while vg was between vdd and vdd + 0.3 V.
-- **The sampling switches still pass the supply at ss_cold with the over-range tone (sampler_stress bench, 57.6 mV on the schematic).** As vg rises from VIN at p1d, and again as it falls at the end of p1, it passes VIN + 0.3 V while the channel sits at VIN and is not yet inverted, so the rule counts the gate-to-bulk voltage. At 1.08 V that exceeds vdd + 50 mV whenever VIN is above about 0.83 V, and the tone reaches 0.84 V at the node. No change to the bootstrap removes this, since any NMOS switch whose gate moves from VIN to VIN + vdd passes through that state. On the extracted core the drawn sampler reads 40.2 (tt), 51.7 (ss_cold), 48.8 (ss_hot) and 41.1 mV (ff_cold) (sampler_stress bench, CI run), so the row stands open at ss_cold, and the planted layout fault, which needs the row to pass first, cannot be caught yet.
+- **The sampling switches passed vdd + 50 mV gate to body with a full-scale input, 58.4 mV at ss_cold and 58.5 mV at ss_hot (stress bench, sim, extracted sampler, body at vss).** The boosted gate rises from VIN at p1d and passes VIN + 0.3 V while both channel ends still sit at VIN, so the whole gate-to-body voltage counts. At 1.08 V that exceeds the limit for VIN above about 0.83 V. It showed on the switches of the half whose input was at 0.85 V and whose plates left p2 at or above VIN (s1p from vrefp, and the sub-ADC's uap). The stress bench's tone seldom met a p1d edge above 0.83 V, and the post judged only the simulator's points, up to 0.2 ns apart, while the gate crosses the 10 to 20 mV wide window in a few picoseconds. The post now takes gate to body at each crossing of the boundary, interpolated between the points around it, and the bench converts four full-scale levels before its tone. The fix puts the switches of each half in isolated p-wells (nBuLay under an NWell ring on vdd) biased about 43 mV above vss from a divider on vrefn. The bias has a window. Near vss the gate crossing passes the limit at 1.08 V, and more than 50 mV above the lowest plate level the well is forward-biased, where the plates fall lowest at ff_cold. Attempts, stress bench at the corners named, sim:
+  - Body on vrefn (extracted sampler): sampler_stress met at 42.7 (ss_cold) and 39.6 mV (ss_hot). But the Cf plates sit at the OTA output through p2, 0.26 V at ss_cold with full-scale levels, and dip further between p2 and p1, so the plate junction of xmsfn went 235 mV forward at ss_cold.
+  - A divider at about 90 mV with 196 fF on the well (schematic, ss_cold and ff_cold): gate to body 39 mV inside the limit, but at ff_cold the Cf plate falls to -10 mV after p2 with the 0.55 V tone, and the plate junction went 98 mV forward.
+  - About 45 mV (schematic, four corners): gate to body 1.5 mV past the supply at ss_cold, and the plate junction 53.5 mV forward at ff_cold.
+  - About 28 mV (extracted sampler, four corners): gate to body 32.6 (ss_cold) and 35.9 mV (ss_hot), the plate junction 2.7 mV inside reverse bias at ff_cold. But the charger's well, which sets the junction rows, went 0.4 to 3.8 mV further forward (226.0 against 223.4 mV at tt), since the switches' lower threshold takes more channel charge from the boost capacitor.
+  - About 43 mV with the charger xmch at 2.4 um instead of 2 um (extracted sampler, four corners): gate to body 21.9 (ss_cold) and 25.5 mV (ss_hot), the plate junction 10.4 mV forward at ff_cold, and the charger's well 216.0 (tt), 169.2 (ss_cold), 174.9 (ss_hot) and 261.6 mV (ff_cold) in operation. But xmch's gate is on vg, and dvgs_mv rose to 10.10 mV at tt against 9.54 mV with 2 um (vgs bench), past the 10 mV stretch row.
+  - Landed, about 43 mV with xmch at 2.2 um: the same gate-to-body and plate figures, the charger's well 220.8, 172.8, 178.8 and 267.9 mV in operation and 539.9, 663.9, 560.4 and 479.2 mV over the whole run, each below its figure with the body at vss, and dvgs_mv 9.83 (tt) and 10.88 mV (ff_cold).
+  On the 600 ns ramp the plate junctions of the switches go up to 156 mV forward (ff_cold), below the charger's well on the same ramp. With 100 ps edges on the levels the input step kicked the held-off bootstrap nodes (tn, vg, gm) up to 0.12 V below vss, 67 mV past the limit on the precharge devices at ss_hot. The bench moves each level in 2 ns, 16 times the slew of a full-scale tone at Nyquist, so that case is not judged.
 - **The n-well on p is forward-biased during the supply ramp (476 to 737 mV, stress bench, schematic).** p lags vdd on the ramp, so the vdd diffusion of the charger PMOS forward-biases the well. The well switch that follows the higher of p and VIN is not built yet.
 - **The charger's n-well on p is forward-biased in every conversion, not only on the ramp (stress bench after 650 ns, extracted core).** At tt p falls about 228 mV below vdd some 3 ns after every fall of clk, so the vdd drain of the charger xmch forward-biases its well on p by 228 (tt), 176 (ss_cold), 184 (ss_hot) and 277 mV (ff_cold), and vg, which lags p as q falls, lifts the drain of the precharge PMOS above the same well by 99 to 128 mV. Two causes add. The boost delivers Cg VGS from the boost capacitor to the gate node, and that charge goes into q when the gate is pulled down, so the capacitor ends each conversion short by vdd Cg/(Cb + Cg), about 90 mV at tt, until the charger refills it. And xmt still joins p to vg while the pull-down runs vg into q, a crowbar from top plate to bottom plate. Sequencing alone cannot reach 50 mV because of the first part, so the seven PMOS on p need a well that follows the higher of p and vdd. Attempts, each on a shortened stress deck (100 ns ramp) at ff_cold with the extracted core, worst bootstrap junction in operation:
   - A well switch, p to w gated by z (1 um) and vdd to w gated by vg (4 um), 7 fF on gm: 122 mV. z's channel track beside w kicked the well down at p1d.
@@ -114,6 +121,7 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
 - **On the compact core the phases kicked each other and the bootstrap's node c (sampler_stress bench, extracted).** Every phase runs the whole half on its own track, and packing had put them side by side: pre coupled 38 fF to p1e and 36 fF to preb, p1d 31 fF to p1b, and c 6.2 fF to p1e and 6.1 fF to pre. With p1, pre and p1e rising together, c was lifted about 0.18 V above p, and the precharge PMOS saw 181 to 190 mV past the supply between gate and drain. Each phase now has an empty track on either side, and the vdd track separates the phases from the packed inner nets. The phase-to-phase couplings are 5.6 to 10.9 fF and c no longer couples to any phase.
 - **The precharge error on the extracted core was 25.9 (tt) to 43.5 mV (ss_cold) against 5 mV with the first bootstrap, and is 27.8 (tt) to 52.0 mV (ss_cold) with the present one (vgs bench, CI run).** The wiring adds about 60 fF to vg, and the NMOS pair does not bring it to VIN between 0.35 and 0.55 V within the 1.1 ns of pre. At tt the error rises from 16 mV at 0.35 V to 26 mV at 0.5 V and is under 2.5 mV once the PMOS conducts. A 1.5 um dummy in place of the 1 um one (half the channel of xmtn) gave 42.9 and 25.4 mV, so channel charge is not the main part. A pre of about 2 ns (delay capacitors of 6 um in place of 3.6 um) gave 9.5 (ss_cold) and 10.4 mV (tt), but VGS then varied by 25.3 mV at tt against its 20 mV limit, so it was not kept. The row stands open.
 - **The switch resistance read 53.7 ohm at ss_hot with the first extracted core (ron bench).** The replica's gate takes the lowest settled VGS of the transient, which the slow boost lowered. With the compact bootstrap it reads 37.5 ohm.
+- **Isolated p-wells needed a check of the extraction first.** The sampling switches now sit in their own p-wells, each over nBuLay with its p-tap, inside an NWell ring tapped to vdd (nmosi.b, c and d). signoff's Magic extraction gives the well its own node, and LVS fails when the schematic puts the switches' body on vss instead (tried on the drawn sampler). Magic extracts no capacitance between the well and the nBuLay, so that junction is not in the extracted netlist.
 
 ## Model
 
