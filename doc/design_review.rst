@@ -8,7 +8,7 @@ estimates without simulation; L findings come from the clean-clone run of the fi
 findings from the clean-clone run of 1207e6c. The fix, the test or run that answers the finding, and its result are kept
 in the table below.
 
-Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit ac3347c, which runs ``signoff run`` on both configurations in signoff/; "run of d12d4be" is the clean-clone run before the first bench cuts and the pre driver, and "run of 0a446f8" the clean-clone run before the first-stage short, the p1 driver and the second bench cuts. "sim" is ``signoff sim
+Figures are schematic unless they say extracted. "CI run" is .ci/run in a clean clone of commit ac3347c, which runs ``signoff run`` on both configurations in signoff/, and "CI run of 0762bfe" the same after the sampling switches moved into isolated p-wells; "run of d12d4be" is the clean-clone run before the first bench cuts and the pre driver, and "run of 0a446f8" the clean-clone run before the first-stage short, the p1 driver and the second bench cuts. "sim" is ``signoff sim
 signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make crossed``
 (doc/crossed_corners.md). Open rows stand in signoff/pending.
 
@@ -111,21 +111,19 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - medium
      - Budget of 200 bench-minutes, 20 mismatch samples, short benches.
      - tools/bench_minutes.py on the full run; the README's bench table
-     - 202 bench-minutes of benches and 26 of faults in the CI run, 228 against the plan's 200 with
-       faults (262 in the run of 0a446f8). .ci/run took 39 minutes on 8 cores. Open
-       (signoff/pending, ci_time); see M1.
+     - 188 bench-minutes of benches and 25 of faults in the CI run of 0762bfe, 213 against the
+       plan's 200 with faults (228 in the CI run, 262 in the run of 0a446f8). .ci/run took 36
+       minutes on 8 cores. Open (signoff/pending, ci_time); see M1.
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high
      - Power-up ramp with a 0.55 V tone, terminals from the run's own netlist, probed nodes
        labelled in the layout, and a planted fault in the drawn core.
      - stress bench; sampler_stress bench on the extracted core; planted layout fault
-     - The benches read every MOS of their own netlists, the extracted core's included. The drawn
-       sampler alone reads 40.2 to 48.8 mV at tt, ss_hot and ff_cold and 51.7 mV at ss_cold, where
-       the sampling switches' gate passes VIN + 0.3 V with the over-range tone (sampler_stress
-       bench, CI run). The row therefore fails without the planted layout fault, which signoff
-       reports as unable to catch anything: open. With the fault the pull-down NMOS carries about
-       vdd + VIN gate to drain (767 mV on the schematic at ff_cold).
+     - The benches read every MOS of their own netlists, the extracted core's included. With the
+       switches in isolated p-wells (S1) the drawn sampler alone reads 39.4 to 42.6 mV at every
+       corner, and the planted layout fault is caught at 741.1 mV, the pull-down NMOS carrying about
+       vdd + VIN gate to drain (sampler_stress bench, CI run of 0762bfe). Closed.
    * - DR12
      - Capacitor mismatch was not in any budget.
      - low
@@ -269,8 +267,15 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - high
      - A fixed body bias in an isolated p-well while en is high, returned to vss in power-down.
      - sampler_stress at every corner on the extracted core; both stress rows
-     - Not built: the switches' body is still vss, and sampler_stress reads 51.7 mV at ss_cold
-       (CI run). Open (sampler:spec:oxide_stress).
+     - Built for operation (S1): isolated p-wells at 39 to 44 mV from a divider on vrefn.
+       sampler_stress reads 40.7 (tt), 42.6 (ss_cold), 39.4 (ss_hot) and 41.1 mV (ff_cold), and the
+       layout fault is caught at 741.1 mV (CI run of 0762bfe). The return to vss comes with en.
+   * - S1
+     - Full-scale levels at ss_cold and ss_hot: switch gate to body 58.5 mV past vdd, body at vss.
+     - high
+     - Isolated p-wells near 40 mV; boundary crossings interpolated.
+     - stress bench, oxide_fullscale
+     - Met, 49.4 mV worst (CI run of 0762bfe).
    * - R4.2
      - No transistor can hold a floating well below its threshold on the supply ramp, so one
        stress figure over the whole run hides what happens in operation.
@@ -328,8 +333,9 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
        switch without loading vg. Not kept.
      - stress bench, junctions_operation; vgs; sampler_stress
      - Open: 223.4 (tt), 175.7 (ss_cold), 181.7 (ss_hot), 271.0 mV (ff_cold) in operation (stress
-       bench, CI run), 22 devices of the sampler past 50 mV at each corner. signoff/pending
-       (junctions_operation, junctions).
+       bench, CI run), 22 devices of the sampler past 50 mV at each corner. With the charger at 2.2
+       um beside the isolated p-wells, 220.8, 172.8, 178.8 and 267.9 mV (CI run of 0762bfe).
+       signoff/pending (junctions_operation, junctions).
    * - M3
      - At the start of p2 with the over-range tone the summing nodes reach -140 mV at ss_cold and
        -63 mV at ss_hot, forward-biasing the bottom-plate switches' drains.

@@ -50,7 +50,7 @@ clockgen makes every phase from clk (20 MHz, high for the first half of the peri
 | chp, clp | p-side comparator inputs of the high and low comparators |
 | n-half ports | the same for vinn; uan holds 1 unit on chn and 2 on cln, ubn holds 3 on chn and 2 on cln |
 
-Unit sub-ADC capacitor 20 fF. The threshold switches hold the plates for one non-overlap delay after p2 falls and release them before p1d, so p1e never resets the top plates while the bottom plates float. In p1 every plate follows its half's input through its own switch on the boosted gate, and xp, xn, chp, chn, clp, cln are held at vrefn by NMOS p1e switches. The switches of each half sit in isolated p-wells (wellp, welln) at about 43 mV, which an NMOS divider from vrefn sets and a PMOS capacitor to vdd holds. The thresholds follow from the unit counts: the high comparator sees (vrefp + vrefn)/2 on its p side and (vrefp + 3 vrefn)/4 on its n side, a difference of +VREF/4.
+Unit sub-ADC capacitor 20 fF. The threshold switches hold the plates for one non-overlap delay after p2 falls and release them before p1d, so p1e never resets the top plates while the bottom plates float. In p1 every plate follows its half's input through its own switch on the boosted gate, and xp, xn, chp, chn, clp, cln are held at vrefn by NMOS p1e switches. The switches of each half sit in isolated p-wells (wellp, welln) at about 40 mV, which an NMOS divider from vrefn sets and a PMOS capacitor to vdd holds. The thresholds follow from the unit counts: the high comparator sees (vrefp + vrefn)/2 on its p side and (vrefp + 3 vrefn)/4 on its n side, a difference of +VREF/4.
 
 ### clockgen
 

@@ -48,13 +48,13 @@ Each entry is a design failure met while building the stage: what failed, the ca
 - **The bootstrap passed the supply by 300 to 570 mV (sampler_stress bench, schematic).** xmgd carried vg - gm across drain and source: about VIN plus a threshold while boosted, and up to vin + vdd at the end of p1, when xmpd pulled gm to vss while vg was still high. The doubler's gates sat just above vdd while both channel ends were at vdd, which the rule counts as depletion. The doubler and its NMOS charger are gone, and a PMOS from vdd to p, gated by vg with its well on p, refills the boost capacitor while vg is low. xmpd now discharges gm into q instead of vss, and a slow PMOS on p1db holds gm at vdd during the track, so xmgd never carries more than the boost. cm and tn had the same static fault on xmcg and xmtg (127 and 61.5 mV at ss_cold), so they are held at vdd in the same way, each with 7 fF against the clock kicks and a dummy on cm.
 - **vg then had to come down with p at the end of p1.** q falls through xmq (6 um) against 800 fF on q while vg follows p through xmt (3 um), which keeps vg - q within vdd. Larger ratios gave 52 to 133 mV. With 500 fF and a 4 um xmq, the boost settled faster but the q dip at p1d left 49.8 mV at ff_cold, so the larger capacitor was kept. The path from vin through xmic and xmin into q is cut within about 1 ns as vg falls.
 - **A clock-gated NMOS lifting c after pre (766 to 794 mV) and an NMOS follower on gm (299.5 mV) were tried and dropped.** The first saw p1d fall under a boosted source, and the second's drain at vdd met the gate-to-bulk check while vg was between vdd and vdd + 0.3 V.
-- **The sampling switches passed vdd + 50 mV gate to body with a full-scale input, 58.4 mV at ss_cold and 58.5 mV at ss_hot (stress bench, sim, extracted sampler, body at vss).** The boosted gate rises from VIN at p1d and passes VIN + 0.3 V while both channel ends still sit at VIN, so the whole gate-to-body voltage counts. At 1.08 V that exceeds the limit for VIN above about 0.83 V. It showed on the switches of the half whose input was at 0.85 V and whose plates left p2 at or above VIN (s1p from vrefp, and the sub-ADC's uap). The stress bench's tone seldom met a p1d edge above 0.83 V, and the post judged only the simulator's points, up to 0.2 ns apart, while the gate crosses the 10 to 20 mV wide window in a few picoseconds. The post now takes gate to body at each crossing of the boundary, interpolated between the points around it, and the bench converts four full-scale levels before its tone. The fix puts the switches of each half in isolated p-wells (nBuLay under an NWell ring on vdd) biased about 43 mV above vss from a divider on vrefn. The bias has a window. Near vss the gate crossing passes the limit at 1.08 V, and more than 50 mV above the lowest plate level the well is forward-biased, where the plates fall lowest at ff_cold. Attempts, stress bench at the corners named, sim:
+- **The sampling switches passed vdd + 50 mV gate to body with a full-scale input, 58.4 mV at ss_cold and 58.5 mV at ss_hot (stress bench, sim, extracted sampler, body at vss).** The boosted gate rises from VIN at p1d and passes VIN + 0.3 V while both channel ends still sit at VIN, so the whole gate-to-body voltage counts. At 1.08 V that exceeds the limit for VIN above about 0.83 V. It showed on the switches of the half whose input was at 0.85 V and whose plates left p2 at or above VIN (s1p from vrefp, and the sub-ADC's uap). The stress bench's tone seldom met a p1d edge above 0.83 V, and the post judged only the simulator's points, up to 0.2 ns apart, while the gate crosses the 10 to 20 mV wide window in a few picoseconds. The post now takes gate to body at each crossing of the boundary, interpolated between the points around it, and the bench converts four full-scale levels before its tone. The fix puts the switches of each half in isolated p-wells (nBuLay under an NWell ring on vdd) biased about 40 mV above vss from a divider on vrefn (39 to 44 mV on average in operation, stress bench, CI run of 0762bfe). The bias has a window. Near vss the gate crossing passes the limit at 1.08 V, and more than 50 mV above the lowest plate level the well is forward-biased, where the plates fall lowest at ff_cold. Attempts, stress bench at the corners named, sim:
   - Body on vrefn (extracted sampler): sampler_stress met at 42.7 (ss_cold) and 39.6 mV (ss_hot). But the Cf plates sit at the OTA output through p2, 0.26 V at ss_cold with full-scale levels, and dip further between p2 and p1, so the plate junction of xmsfn went 235 mV forward at ss_cold.
   - A divider at about 90 mV with 196 fF on the well (schematic, ss_cold and ff_cold): gate to body 39 mV inside the limit, but at ff_cold the Cf plate falls to -10 mV after p2 with the 0.55 V tone, and the plate junction went 98 mV forward.
   - About 45 mV (schematic, four corners): gate to body 1.5 mV past the supply at ss_cold, and the plate junction 53.5 mV forward at ff_cold.
   - About 28 mV (extracted sampler, four corners): gate to body 32.6 (ss_cold) and 35.9 mV (ss_hot), the plate junction 2.7 mV inside reverse bias at ff_cold. But the charger's well, which sets the junction rows, went 0.4 to 3.8 mV further forward (226.0 against 223.4 mV at tt), since the switches' lower threshold takes more channel charge from the boost capacitor.
-  - About 43 mV with the charger xmch at 2.4 um instead of 2 um (extracted sampler, four corners): gate to body 21.9 (ss_cold) and 25.5 mV (ss_hot), the plate junction 10.4 mV forward at ff_cold, and the charger's well 216.0 (tt), 169.2 (ss_cold), 174.9 (ss_hot) and 261.6 mV (ff_cold) in operation. But xmch's gate is on vg, and dvgs_mv rose to 10.10 mV at tt against 9.54 mV with 2 um (vgs bench), past the 10 mV stretch row.
-  - Landed, about 43 mV with xmch at 2.2 um: the same gate-to-body and plate figures, the charger's well 220.8, 172.8, 178.8 and 267.9 mV in operation and 539.9, 663.9, 560.4 and 479.2 mV over the whole run, each below its figure with the body at vss, and dvgs_mv 9.83 (tt) and 10.88 mV (ff_cold).
+  - About 40 mV with the charger xmch at 2.4 um instead of 2 um (extracted sampler, four corners): gate to body 21.9 (ss_cold) and 25.5 mV (ss_hot), the plate junction 10.4 mV forward at ff_cold, and the charger's well 216.0 (tt), 169.2 (ss_cold), 174.9 (ss_hot) and 261.6 mV (ff_cold) in operation. But xmch's gate is on vg, and dvgs_mv rose to 10.10 mV at tt against 9.54 mV with 2 um (vgs bench), past the 10 mV stretch row.
+  - Landed, about 40 mV with xmch at 2.2 um: the same gate-to-body and plate figures, the charger's well 220.8, 172.8, 178.8 and 267.9 mV in operation and 539.9, 663.9, 560.4 and 479.2 mV over the whole run, each below its figure with the body at vss, and dvgs_mv 9.83 (tt) and 10.88 mV (ff_cold). The clean-clone CI run of 0762bfe gave the same stress figures. In that run the residue error rose to 0.240 to 0.311 mV from 0.165 to 0.249 mV and the precharge error to 15.2 to 40.6 mV from 14.0 to 38.9 mV, both against the CI run of ac3347c. Their cause in the wells was not traced.
   On the 600 ns ramp the plate junctions of the switches go up to 156 mV forward (ff_cold), below the charger's well on the same ramp. With 100 ps edges on the levels the input step kicked the held-off bootstrap nodes (tn, vg, gm) up to 0.12 V below vss, 67 mV past the limit on the precharge devices at ss_hot. The bench moves each level in 2 ns, 16 times the slew of a full-scale tone at Nyquist, so that case is not judged.
 - **The n-well on p is forward-biased during the supply ramp (476 to 737 mV, stress bench, schematic).** p lags vdd on the ramp, so the vdd diffusion of the charger PMOS forward-biases the well. The well switch that follows the higher of p and VIN is not built yet.
 - **The charger's n-well on p is forward-biased in every conversion, not only on the ramp (stress bench after 650 ns, extracted core).** At tt p falls about 228 mV below vdd some 3 ns after every fall of clk, so the vdd drain of the charger xmch forward-biases its well on p by 228 (tt), 176 (ss_cold), 184 (ss_hot) and 277 mV (ff_cold), and vg, which lags p as q falls, lifts the drain of the precharge PMOS above the same well by 99 to 128 mV. Two causes add. The boost delivers Cg VGS from the boost capacitor to the gate node, and that charge goes into q when the gate is pulled down, so the capacitor ends each conversion short by vdd Cg/(Cb + Cg), about 90 mV at tt, until the charger refills it. And xmt still joins p to vg while the pull-down runs vg into q, a crowbar from top plate to bottom plate. Sequencing alone cannot reach 50 mV because of the first part, so the seven PMOS on p need a well that follows the higher of p and vdd. Attempts, each on a shortened stress deck (100 ns ramp) at ff_cold with the extracted core, worst bootstrap junction in operation:
@@ -102,6 +102,7 @@ Each entry is a design failure met while building the stage: what failed, the ca
   - The default from the end of p1 until the decision, with the reset through the gap: the summing nodes stayed at +100 mV or more at every corner, but the residue error rose to 0.611 mV at ss_cold and 0.549 mV at ss_hot (from 0.251 and 0.266), because the OTA is driven toward twice the input until the decision, and the sampling switches reached 64.2 mV gate to body at ss_hot.
   - The default ending one delay into p2, the vrefp switches as stacks whose second device opens only in p2: +58.9 mV at ss_cold and every summing-node junction reverse-biased, with residue errors of 0.262 to 0.322 mV. But the stacks' inner nodes were kicked 200 to 276 mV above vdd at the end of p2, the floating Cs plates rose to 1.151 V after the default, 70.9 mV past the supply, and the new gate's inner node 61 mV. forward_operation_mv rose to 275.8 mV at ss_cold. Not kept.
   The OTA core now shorts firstp to firstn through a transmission gate (xeqn, 2 um at L = 0.5 um, and xeqp, 2 um) while p2 is low. The gate opens on the rising p2 itself, so the amplify phase keeps its whole length, and the core takes p2 and p2b as ports. The benches that place the core alone (amplify_phase, the open-loop copy of ota_step) hold it in its p2 state. At ss_cold the outputs end the gap at 0.55 and 0.51 V, and the lowest summing node from 650 ns on is +68.8 (ss_cold), +90.5 (ss_hot), +96.4 (tt) and +111.9 mV (ff_cold), so every summing-node junction stays reverse-biased (stress bench, extracted core). The worst junctions in operation are still the charger's well, at 175.9, 183.6, 227.3 and 276.5 mV. Gates of 4 um gave +71.4 mV at ss_cold but took 0.8 degrees off the differential margin at ff_cold, and 1 um gave +55.8 mV on a copy of the stress deck. The 4 um run also read 51.7 mV of oxide stress at ss_cold, on the sampling switch x38 gate to body as vg falls at the end of p1 (29.0 mV in the run without the short). The waveforms of the two runs agree within a millivolt there, and only the time point at which the gate passes VIN + 0.3 V differs, so this is the open sampler row (51.7 mV in sampler_stress) and not the short. With 2 um the margins are 67.09 and 70.38 degrees at ff_cold (67.48 and 70.55 before) and 74.58 and 74.70 degrees at ss_hot (ota_loop). residue_err_mv is 0.175 (tt), 0.248 (ss_cold), 0.227 (ss_hot) and 0.162 mV (ff_cold), against 0.250, 0.270, 0.270 and 0.271, with no code error, and power_mw is 0.738 at tt (stage bench). step_err_mv rose from 0.0007 to 0.0142 mV at ss_cold, because the bench's step used to start from the 148 mV that the open-loop OTA had built up in p1 in the step's own direction, and now starts from 3 mV. It is 0.0096 (tt), 0.0182 (ss_hot) and 0.0063 mV (ff_cold), so the worst corner reads less than its 0.0206 mV before. The model settles each amplify phase from the output reset, which the stage now follows more closely, and agreement_mv at ss_hot is 0.0155 against 0.126 mV, sndr_db 56.30 against 56.28 dB, and the OTA noise at the input 357.2 against 357.6 uV (model bench). settle_ns is unchanged at 351.5 (ss_cold), 251.5 (ss_hot) and 150.3 ns (ff_cold), and the settled common-mode error moved from 2.86 to 2.77 mV at ss_hot and from 2.45 to 2.47 mV at ff_cold (startup bench).
+- **A 100 ns power-up ramp fails the oxide rows (stress bench with its ramps at 100 ns, sim, extracted sampler).** The first amplify phase ends while the OTA is still starting, and its outputs and the Cf plates fall below vss. The flip switches xfnp and xfpp then pass the supply by 192.1 mV gate to drain at tt, and by 145.9 mV at ss_cold, where the CMFB's p1b dummies reach 199.9 mV. The stress bench keeps its 600 ns ramp, under which the rows hold, and the README and datasheet state that condition. A supply-good signal that holds the stage in p1 until the OTA can carry it is not built.
 
 ## Layout of the sampler
 
@@ -158,3 +159,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
   - model bench, steps of up to 1 ns in both runs of the ron deck: 8963 iterations against 11135, the settled VGS 0.12 mV higher and the switch resistance 0.01 ohm lower. The stage run now stops 10 ns after its last period in place of 50, since the last residue is read as p2e and p2 fall, and gives the same conversions. sndr_db reads 56.697 against 56.695 dB and agreement_mv 0.1283 in both at ss_cold, and the run took 5.1 against 5.0 minutes, within the machine's spread. Kept. Steps of up to 2 ns in the stage run took 2 percent fewer iterations and moved residues by up to 95 uV, so it keeps 1 ns.
   - Together these take about 7 bench-minutes off vgs and a few off the model, startup and subadc lines, against the 62 that CI is over. The subadc line cannot reach its budget this way, and the rest of the gap needs fewer bench runs or fewer MOS instances in the extracted sampler (126 where its schematic has 68). For scale, the nominal subadc run at ss_cold took 27 s on the schematic sampler against 34 s on the extracted one, side by side.
   - In the clean-clone run of ac3347c, with these cuts, the first-stage short and the p1 driver, the benches took 202 bench-minutes and the faults 26, 228 in all, and .ci/run 39 minutes on 8 cores: subadc 43, stress 32, sampler 27, stage 25, startup 22, model 18, sampler_stress 13 and vgs 12. The line stays open (signoff/pending, ci_time).
+- **The full-scale levels lengthen the stress bench from 1150 to 1250 ns.** In the clean-clone CI run of 0762bfe it took 8.5 to 8.9 minutes a corner, 35 in all against 32 in the run of ac3347c. The benches took 188 bench-minutes and the faults 25, 213 in all, and .ci/run 36 minutes on 8 cores, so the stress, subadc and startup lines still stand over their budgets.
