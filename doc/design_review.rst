@@ -113,7 +113,8 @@ signoff/stage.toml BENCH --corner C``. The crossed corners are run by ``make cro
      - tools/bench_minutes.py on the full run; the README's bench table
      - 188 bench-minutes of benches and 25 of faults in the CI run of 0762bfe, 213 against the
        plan's 200 with faults (228 in the CI run, 262 in the run of 0a446f8). .ci/run took 36
-       minutes on 8 cores. Open (signoff/pending, ci_time); see M1.
+       minutes on 8 cores; a second run of 2fe7863 took 245 and 42 minutes. Open (signoff/pending,
+       ci_time); see M1.
    * - DR11
      - The stress rows could not see power-up, an over-range input or the extracted core.
      - high

@@ -184,7 +184,7 @@ Every bench is a plain ngspice deck in benches/. Sources feed the stage through 
 | logic | failures, unknown_outputs of the stage-code testbench and reset test in Icarus (command bench, no corner) | under 0.1 | 0 | |
 | ron_mdac | flip, reset and reference switch resistance (make sim; no row uses it) | | | |
 
-The benches took 188 bench-minutes in the CI run, alone on the machine, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 25 bench-minutes more, so CI took 213 bench-minutes in all, and the whole .ci/run took 36 minutes on 8 cores. Spread over the 2 cores of a smaller machine, 213 bench-minutes come to about 107 minutes, under the 120-minute limit of CI but with little room, and the subadc, stress and startup lines stay well over their budgets, so the line stays open. The stress bench runs 1250 ns, 100 ns more than before the full-scale levels. Run-to-run spread is large on this machine: two clean-clone runs of the circuit before the isolated p-wells, identical in every figure, took 228 and 192 bench-minutes. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders.
+The benches took 188 bench-minutes in the CI run, alone on the machine, against a budget of 200 for benches and faults together (signoff/pending, ci_time). The planted faults rerun the model bench, sampler_stress with its layout, DRC, LVS and extraction, ota_loop and the logic bench at every corner, which took 25 bench-minutes more, so CI took 213 bench-minutes in all, and the whole .ci/run took 36 minutes on 8 cores. Spread over the 2 cores of a smaller machine, 213 bench-minutes come to about 107 minutes, under the 120-minute limit of CI but with little room, and the subadc, stress and startup lines stay well over their budgets, so the line stays open. The stress bench runs 1250 ns, 100 ns more than before the full-scale levels. Run-to-run spread is large on this machine. A second clean-clone run, of 2fe7863, which changes documents only, gave every figure identical in 245 bench-minutes (216 of benches, 29 of faults; subadc 59, startup 25, model 21) and 42 minutes, about 123 minutes on 2 cores, past the 120-minute limit. Two clean-clone runs of the circuit before the isolated p-wells, identical in every figure, took 228 and 192 bench-minutes. doc/design-notes.md gives each cut with its figures, and those tried and dropped. tools/bench_minutes.py prints these minutes, and each line of the budget beside them, from a run's folders.
 
 ## Open items
 

@@ -159,4 +159,4 @@ The sampler is drawn by layout/sampler.py from its own schematic: each MOS is th
   - model bench, steps of up to 1 ns in both runs of the ron deck: 8963 iterations against 11135, the settled VGS 0.12 mV higher and the switch resistance 0.01 ohm lower. The stage run now stops 10 ns after its last period in place of 50, since the last residue is read as p2e and p2 fall, and gives the same conversions. sndr_db reads 56.697 against 56.695 dB and agreement_mv 0.1283 in both at ss_cold, and the run took 5.1 against 5.0 minutes, within the machine's spread. Kept. Steps of up to 2 ns in the stage run took 2 percent fewer iterations and moved residues by up to 95 uV, so it keeps 1 ns.
   - Together these take about 7 bench-minutes off vgs and a few off the model, startup and subadc lines, against the 62 that CI is over. The subadc line cannot reach its budget this way, and the rest of the gap needs fewer bench runs or fewer MOS instances in the extracted sampler (126 where its schematic has 68). For scale, the nominal subadc run at ss_cold took 27 s on the schematic sampler against 34 s on the extracted one, side by side.
   - In the clean-clone run of ac3347c, with these cuts, the first-stage short and the p1 driver, the benches took 202 bench-minutes and the faults 26, 228 in all, and .ci/run 39 minutes on 8 cores: subadc 43, stress 32, sampler 27, stage 25, startup 22, model 18, sampler_stress 13 and vgs 12. The line stays open (signoff/pending, ci_time).
-- **The full-scale levels lengthen the stress bench from 1150 to 1250 ns.** In the clean-clone CI run of 0762bfe it took 8.5 to 8.9 minutes a corner, 35 in all against 32 in the run of ac3347c. The benches took 188 bench-minutes and the faults 25, 213 in all, and .ci/run 36 minutes on 8 cores, so the stress, subadc and startup lines still stand over their budgets.
+- **The full-scale levels lengthen the stress bench from 1150 to 1250 ns.** In the clean-clone CI run of 0762bfe it took 8.5 to 8.9 minutes a corner, 35 in all against 32 in the run of ac3347c. The benches took 188 bench-minutes and the faults 25, 213 in all, and .ci/run 36 minutes on 8 cores, so the stress, subadc and startup lines still stand over their budgets. A second clean-clone run, of 2fe7863 (documents only), gave identical figures in 245 bench-minutes and 42 minutes, with subadc at 59 and startup at 25, which on 2 cores comes to about 123 minutes, past the 120-minute limit of CI.
