@@ -246,6 +246,19 @@ def via_stack(cell, x, y, bottom, top):
 
 # MOS MACRO
 
+def pin_pad(cell, pins, net, x, y):
+    """A Metal1 to Metal2 stack with its Metal2 pad, as a pin for a Metal3 riser."""
+    via_stack(cell, x, y, 1, 2)
+    centred(cell, METAL2, x, y, VIA_PAD)
+    pins.append(Pin(net, x, y, "metal3"))
+
+
+def well_tap(cell, store, pins, pcell, x, net):
+    """A tap PCell with its lower left corner at (x, 0) and its pin."""
+    cell.add(gdstk.Reference(store.get(pcell, TAP_PARAMS), (x, 0.0)))
+    pin_pad(cell, pins, net, x + 0.39, 0.39)
+
+
 def mos_macro(device, store, tap=True, ring=None):
     """The PCell with its gate bar and contact, source and drain straps, and a tap for its body.
 
@@ -292,20 +305,13 @@ def mos_macro(device, store, tap=True, ring=None):
     for net, (x, y) in ((device.nets["g"], gate),
                         (device.nets["s"], (source_x, sum(top_strap) / 2)),
                         (device.nets["d"], (drain_x, sum(bottom_strap) / 2))):
-        via_stack(cell, x, y, 1, 2)
-        centred(cell, METAL2, x, y, VIA_PAD)
-        pins.append(Pin(net, x, y, "metal3"))
+        pin_pad(cell, pins, net, x, y)
 
     # body tap beside the channel
     if device.kind == "nmos" and not tap:
         return Macro(cell, -0.61 - MACRO_GAP / 2, right + MACRO_GAP / 2, pins)
     tap_x = right + 0.8
-    tap_cell = store.get("ntap1" if device.kind == "pmos" else "ptap1", TAP_PARAMS)
-    cell.add(gdstk.Reference(tap_cell, (tap_x, 0.0)))
-    tap_centre = (tap_x + 0.39, 0.39)
-    via_stack(cell, *tap_centre, 1, 2)
-    centred(cell, METAL2, *tap_centre, VIA_PAD)
-    pins.append(Pin(device.nets["b"], *tap_centre, "metal3"))
+    well_tap(cell, store, pins, "ntap1" if device.kind == "pmos" else "ptap1", tap_x, device.nets["b"])
     if device.kind == "pmos":
         box(cell, NWELL, -0.31, -0.31, tap_x + 1.02, max(height, 0.78) + 0.31)
         left, right_edge = -0.61 - WELL_GAP / 2, tap_x + 1.02 + WELL_GAP / 2
@@ -328,11 +334,7 @@ def isolation(cell, store, pins, net, active_right, active_top):
     box(cell, NWELL, hole[2], outer[1], outer[2], outer[3])
     box(cell, NWELL, hole[0], outer[1], hole[2], hole[1])
     box(cell, NWELL, hole[0], hole[3], hole[2], outer[3])
-    cell.add(gdstk.Reference(store.get("ntap1", TAP_PARAMS), (tap_x, 0.0)))
-    centre = (tap_x + 0.39, 0.39)
-    via_stack(cell, *centre, 1, 2)
-    centred(cell, METAL2, *centre, VIA_PAD)
-    pins.append(Pin(net, *centre, "metal3"))
+    well_tap(cell, store, pins, "ntap1", tap_x, net)
     return outer[0] - WELL_GAP / 2, outer[2] + WELL_GAP / 2
 
 
