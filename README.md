@@ -24,7 +24,7 @@ Each block is a hand-written SPICE subcircuit in cells/, and cells/stage.spice c
 
 ## Results
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 0762bfe, the last to change a cell, bench, measurement or configuration, which runs `signoff run` on signoff/sampler.toml and signoff/stage.toml. It ended SIGNOFF PASS on the sampler and SIGNOFF OPEN on the stage, exit 0, in 36 minutes on 8 cores. The commits after it change documents only. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. signoff prints "met on the schematic" for every row of the stage configuration, because the other blocks are schematics. Rows that miss stand in signoff/pending.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). "CI run" is `.ci/run` in a clean clone of commit 0762bfe, the last to change a cell, bench, measurement or configuration, which runs `signoff run` on signoff/sampler.toml and signoff/stage.toml. It ended SIGNOFF PASS on the sampler and SIGNOFF OPEN on the stage, exit 0, in 36 minutes on 8 cores. The commits after it change documents only, but for fa1cd52, which draws the pin pads and well taps of layout/sampler.py through shared helpers. Its drawn sampler has the same polygons and labels as before, and passes DRC and LVS, but it was not run through .ci/run. doc/datasheet.md holds every row at every corner, written from the same run by tools/datasheet_table.py. Every stage bench simulates the sampler extracted from its layout (capacitance only) and every other block from its schematic, so a figure is "extracted" where the sampler carries it and "schematic" where it does not. signoff prints "met on the schematic" for every row of the stage configuration, because the other blocks are schematics. Rows that miss stand in signoff/pending.
 
 | Row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
